@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+#==============================================================================
+# waveform.py
+# Transient figures from ngspice wrdata tables
+#==============================================================================
+
+import math
+import os
+import sys
+from pathlib import Path
+
+
+class MeasureError(ValueError):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Tables
+#------------------------------------------------------------------------------
+
+def read_table(path, columns):
+    """Columns of a wrdata table written with wr_singlescale and wr_vecnames.
+
+    Returns a dict with 'time' and each requested column. The time must rise
+    strictly, and every field must be a finite number.
+    """
+    path = Path(path)
+    if not path.exists():
+        raise MeasureError(f"no table {path.name}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise MeasureError(f"{path.name}: fewer than two rows")
+
+    names = [name.lower() for name in lines[0]]
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path.name}: first column is not time")
+    index = {}
+    for column in ["time"] + list(columns):
+        key = column.lower()
+        if key not in names:
+            raise MeasureError(f"{path.name}: no column {column}")
+        index[column] = names.index(key)
+
+    table = {column: [] for column in index}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path.name} line {number}: {len(fields)} fields, expected {len(names)}")
+        for column, position in index.items():
+            try:
+                value = float(fields[position])
+            except ValueError:
+                raise MeasureError(f"{path.name} line {number}: not a number: {fields[position]!r}") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path.name} line {number}: not finite: {fields[position]!r}")
+            table[column].append(value)
+
+    time = table["time"]
+    for earlier, later in zip(time, time[1:]):
+        if later <= earlier:
+            raise MeasureError(f"{path.name}: time does not rise at {later}")
+    return table
+
+
+def _window(time, values, start, stop):
+    if not start < stop:
+        raise MeasureError(f"empty window {start} to {stop}")
+    if len(time) != len(values):
+        raise MeasureError("time and values differ in length")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start} to {stop} lies outside the run {time[0]} to {time[-1]}")
+    points = [(t, v) for t, v in zip(time, values) if start <= t <= stop]
+    for edge in (start, stop):
+        if not any(abs(t - edge) < 1e-15 for t, _ in points):
+            points.append((edge, value_at(time, values, edge)))
+    points.sort()
+    return points
+
+
+def value_at(time, values, instant):
+    """Linear interpolation of the waveform at one instant."""
+    if instant < time[0] or instant > time[-1]:
+        raise MeasureError(f"instant {instant} lies outside the run")
+    for position in range(1, len(time)):
+        if time[position] >= instant:
+            t0, t1 = time[position - 1], time[position]
+            v0, v1 = values[position - 1], values[position]
+            return v0 + (v1 - v0) * (instant - t0) / (t1 - t0)
+    return values[0]
+
+
+#------------------------------------------------------------------------------
+# Averages and tones
+#------------------------------------------------------------------------------
+
+def mean(time, values, start, stop):
+    """Time average over the window, by the trapezoid rule."""
+    points = _window(time, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def tone_amplitude(time, values, frequency, start, stop):
+    """Amplitude of one frequency over a whole number of its periods."""
+    periods = (stop - start) * frequency
+    if periods < 1 or abs(periods - round(periods)) > 1e-6:
+        raise MeasureError(f"window holds {periods:.4f} periods, not a whole number")
+    points = _window(time, values, start, stop)
+    omega = 2 * math.pi * frequency
+    sine = cosine = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        middle = (t0 + t1) / 2
+        level = (v0 + v1) / 2
+        sine += level * math.sin(omega * middle) * (t1 - t0)
+        cosine += level * math.cos(omega * middle) * (t1 - t0)
+    scale = 2 / (stop - start)
+    return math.hypot(sine * scale, cosine * scale)
+
+
+def rejection_db(output_amplitude, input_amplitude):
+    if input_amplitude <= 0:
+        raise MeasureError(f"no input tone ({input_amplitude})")
+    if output_amplitude <= 0:
+        raise MeasureError(f"no output tone ({output_amplitude})")
+    return 20 * math.log10(output_amplitude / input_amplitude)
+
+
+def peak_deviation(time, values, reference, start, stop):
+    """Largest distance from the reference inside the window."""
+    points = _window(time, values, start, stop)
+    return max(abs(value - reference) for _, value in points)
+
+
+#------------------------------------------------------------------------------
+# Edges and settling
+#------------------------------------------------------------------------------
+
+def crossings(time, values, level, rising=True):
+    """Instants where the waveform crosses the level in the given sense."""
+    found = []
+    for position in range(1, len(time)):
+        v0, v1 = values[position - 1], values[position]
+        if rising and v0 < level <= v1 or not rising and v0 > level >= v1:
+            t0, t1 = time[position - 1], time[position]
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
+def first_crossing(time, values, level, rising, after):
+    for instant in crossings(time, values, level, rising):
+        if instant > after:
+            return instant
+    return None
+
+
+def settle_time(time, values, final, band, start, stop):
+    """Instant after which the waveform stays inside final·(1 ± band) up to stop."""
+    if final == 0:
+        raise MeasureError("final value is zero, so no band")
+    limit = abs(final) * band
+    points = _window(time, values, start, stop)
+    last_outside = None
+    for instant, value in points:
+        if abs(value - final) > limit:
+            last_outside = instant
+    if last_outside is None:
+        return start
+    if last_outside >= stop:
+        raise MeasureError("the waveform is outside its band at the end of the window")
+    return last_outside
+
+
+#------------------------------------------------------------------------------
+# Benches
+#------------------------------------------------------------------------------
+
+PSR_FREQUENCY = 10e3
+PSR_WINDOW = (160e-6, 360e-6)
+
+RIPPLE_QUIET = (50e-6, 60e-6)
+RIPPLE_WINDOW = (60e-6, 100e-6)
+NOMINAL_VREF = 0.6
+
+
+def psr_tran_figures(folder):
+    table = read_table(Path(folder) / "psr_tran.txt", ["v(vdd)", "v(vref)"])
+    time = table["time"]
+    supply = tone_amplitude(time, table["v(vdd)"], PSR_FREQUENCY, *PSR_WINDOW)
+    output = tone_amplitude(time, table["v(vref)"], PSR_FREQUENCY, *PSR_WINDOW)
+    return {
+        "psr_10k_db": rejection_db(output, supply),
+        "vdd_tone_mv": 1e3 * supply,
+        "vref_tone_uv": 1e6 * output,
+    }
+
+
+def ripple_figures(folder):
+    table = read_table(Path(folder) / "ripple.txt", ["v(vdd)", "v(vref)"])
+    time, vref = table["time"], table["v(vref)"]
+    quiet = mean(time, vref, *RIPPLE_QUIET)
+    deviation = peak_deviation(time, vref, quiet, *RIPPLE_WINDOW)
+    swing = peak_deviation(time, table["v(vdd)"], mean(time, table["v(vdd)"], *RIPPLE_QUIET), *RIPPLE_WINDOW)
+    return {
+        "vref_dev_pct": 100 * deviation / NOMINAL_VREF,
+        "vref_quiet_mv": 1e3 * quiet,
+        "vdd_ripple_mv": 1e3 * swing,
+    }
+
+
+BENCHES = {"psr_tran": psr_tran_figures, "ripple": ripple_figures}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in BENCHES:
+        print(f"waveform: name one bench of {', '.join(sorted(BENCHES))}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("waveform: SIGNOFF_DIR is not set; run through the sign-off command", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[arguments[0]](folder)
+    except MeasureError as error:
+        print(f"waveform: {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

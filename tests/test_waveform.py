@@ -1,0 +1,181 @@
+#==============================================================================
+# test_waveform.py
+# Tests of the transient figures
+#==============================================================================
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import waveform
+
+
+def uneven_time(stop, points):
+    # Uneven steps, as ngspice takes them
+    time, instant = [], 0.0
+    base = stop / points
+    for index in range(points * 2):
+        time.append(instant)
+        instant += base * (0.6 if index % 3 else 1.3)
+        if instant > stop:
+            break
+    time.append(stop)
+    return time
+
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path = Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+#------------------------------------------------------------------------------
+# Tones
+#------------------------------------------------------------------------------
+
+class Tones(unittest.TestCase):
+
+    def test_known_amplitude(self):
+        time = uneven_time(400e-6, 8000)
+        values = [0.6 + 1.5e-3 * math.sin(2 * math.pi * 10e3 * t + 0.7) for t in time]
+        amplitude = waveform.tone_amplitude(time, values, 10e3, 160e-6, 360e-6)
+        self.assertAlmostEqual(amplitude, 1.5e-3, delta=1.5e-5)
+
+    def test_other_frequency_rejected(self):
+        time = uneven_time(400e-6, 8000)
+        values = [1e-3 * math.sin(2 * math.pi * 20e3 * t) for t in time]
+        self.assertLess(waveform.tone_amplitude(time, values, 10e3, 160e-6, 360e-6), 2e-5)
+
+    def test_rejection_of_known_ratio(self):
+        self.assertAlmostEqual(waveform.rejection_db(1.58114e-3, 50e-3), -30.0, places=3)
+        self.assertAlmostEqual(waveform.rejection_db(50e-3, 1.58114e-3), 30.0, places=3)
+
+    def test_partial_period_fails(self):
+        time = uneven_time(400e-6, 4000)
+        values = [0.0 for _ in time]
+        with self.assertRaises(waveform.MeasureError):
+            waveform.tone_amplitude(time, values, 10e3, 160e-6, 345e-6)
+
+    def test_no_tone_fails(self):
+        with self.assertRaises(waveform.MeasureError):
+            waveform.rejection_db(1e-3, 0.0)
+
+
+#------------------------------------------------------------------------------
+# Averages and deviation
+#------------------------------------------------------------------------------
+
+class Averages(unittest.TestCase):
+
+    def test_mean_of_ramp(self):
+        time = uneven_time(10e-6, 500)
+        values = [2e5 * t for t in time]
+        self.assertAlmostEqual(waveform.mean(time, values, 2e-6, 6e-6), 0.8, places=9)
+
+    def test_peak_deviation_either_sign(self):
+        time = [0, 1, 2, 3, 4, 5]
+        low_first = [0.6, 0.6, 0.59, 0.604, 0.6, 0.6]
+        high_first = [0.6, 0.6, 0.604, 0.59, 0.6, 0.6]
+        for values in (low_first, high_first):
+            self.assertAlmostEqual(waveform.peak_deviation(time, values, 0.6, 1, 4), 0.01, places=12)
+
+    def test_window_outside_run_fails(self):
+        with self.assertRaises(waveform.MeasureError):
+            waveform.mean([0, 1, 2], [0, 0, 0], 1, 3)
+
+
+#------------------------------------------------------------------------------
+# Edges and settling
+#------------------------------------------------------------------------------
+
+class Edges(unittest.TestCase):
+
+    def test_rising_and_falling_edges(self):
+        time = [0, 1, 2, 3, 4]
+        values = [0, 1, 1, 0, 0]
+        self.assertEqual(waveform.crossings(time, values, 0.5, rising=True), [0.5])
+        self.assertEqual(waveform.crossings(time, values, 0.5, rising=False), [2.5])
+
+    def test_first_crossing_after(self):
+        time = [0, 1, 2, 3, 4, 5]
+        values = [0, 1, 0, 1, 0, 1]
+        self.assertEqual(waveform.first_crossing(time, values, 0.5, True, 1.0), 2.5)
+        self.assertIsNone(waveform.first_crossing(time, values, 0.5, True, 4.6))
+
+    def test_settle_of_exponential(self):
+        time = uneven_time(50e-6, 5000)
+        tau = 3e-6
+        values = [0.6 * (1 - math.exp(-t / tau)) for t in time]
+        settled = waveform.settle_time(time, values, 0.6, 0.01, 0.0, 50e-6)
+        self.assertAlmostEqual(settled, tau * math.log(100), delta=0.05e-6)
+
+    def test_not_settled_fails(self):
+        time = [0, 1, 2]
+        with self.assertRaises(waveform.MeasureError):
+            waveform.settle_time(time, [0, 0.3, 0.5], 0.6, 0.01, 0, 2)
+
+
+#------------------------------------------------------------------------------
+# Tables and benches
+#------------------------------------------------------------------------------
+
+class Benches(unittest.TestCase):
+
+    def test_psr_tran_known_answer(self):
+        time = uneven_time(360e-6, 20000)
+        supply = [1.8 + 0.05 * math.sin(2 * math.pi * 10e3 * t) for t in time]
+        vref = [0.6 + 0.05 * 10 ** (-40 / 20) * math.sin(2 * math.pi * 10e3 * t - 1.0) for t in time]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "psr_tran.txt", {"time": time, "v(vdd)": supply, "v(vref)": vref})
+            figures = waveform.psr_tran_figures(folder)
+        self.assertAlmostEqual(figures["psr_10k_db"], -40.0, delta=0.05)
+
+    def test_ripple_known_answer(self):
+        time = uneven_time(100e-6, 20000)
+        supply = [1.8 if t < 60e-6 else 1.8 + (0.05 if (t - 60e-6) % 1e-6 < 0.5e-6 else -0.05) for t in time]
+        vref = [0.6 if t < 70e-6 or t > 71e-6 else 0.603 for t in time]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "ripple.txt", {"time": time, "v(vdd)": supply, "v(vref)": vref})
+            figures = waveform.ripple_figures(folder)
+        self.assertAlmostEqual(figures["vref_dev_pct"], 0.5, delta=1e-6)
+        self.assertAlmostEqual(figures["vref_quiet_mv"], 600.0, delta=1e-6)
+
+    def test_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(waveform.MeasureError):
+                waveform.ripple_figures(folder)
+
+    def test_garbled_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "psr_tran.txt"
+            path.write_text("time v(vdd) v(vref)\n0 1.8 0.6\n1e-6 nan 0.6\n2e-6 1.8\n")
+            with self.assertRaises(waveform.MeasureError):
+                waveform.psr_tran_figures(folder)
+
+    def test_missing_column_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "ripple.txt", {"time": [0, 1, 2], "v(vdd)": [1.8, 1.8, 1.8]})
+            with self.assertRaises(waveform.MeasureError):
+                waveform.ripple_figures(folder)
+
+    def test_command_fails_without_table(self):
+        with tempfile.TemporaryDirectory() as folder:
+            environment = dict(os.environ, SIGNOFF_DIR=folder)
+            result = subprocess.run([sys.executable, str(ROOT / "benches" / "waveform.py"), "ripple"],
+                                    env=environment, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn(" = ", result.stdout)
+
+
+if __name__ == "__main__":
+    unittest.main()
