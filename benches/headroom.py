@@ -1,0 +1,156 @@
+#!/usr/bin/env python3
+#==============================================================================
+# headroom.py
+# Saturation margin of every transistor at one operating point
+#==============================================================================
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist
+import trim_search as search
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "circuits" / "teal_anchor.spice"
+QUANTITIES = ("vds", "vdsat", "id")
+
+# A device with under 20 mV across it is a closed switch or an idle clamp,
+# which is meant to sit in triode, so it is listed but not judged.
+SWITCH_VDS = 0.02
+
+
+#------------------------------------------------------------------------------
+# Deck
+#------------------------------------------------------------------------------
+
+def write_deck(folder, header, cells, top, devices):
+    prints = []
+    for path, _, _ in devices:
+        prints += [f"print @{path}[{quantity}]" for quantity in QUANTITIES]
+    deck = folder / "headroom_bench.sp"
+    deck.write_text("\n".join([
+        "headroom bench",
+        f".include {header}",
+        f".include {cells}",
+        f".include {top}",
+        "vsupply vdd 0 dc {vdd}",
+        "ven     en_drive 0 dc {vdd}",
+        "ren     en_drive en 1k",
+        "vtrim   t3_drive 0 dc {vdd}",
+        "rtrim3  t3_drive t3 1k",
+        "rtrim0  t0 0 1k",
+        "rtrim1  t1 0 1k",
+        "rtrim2  t2 0 1k",
+        "xdut vdd 0 en t0 t1 t2 t3 vref teal_anchor",
+        "cload vref 0 1p",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "print v(vref)",
+        *prints,
+        ".endc",
+        ".end",
+        "",
+    ]))
+    return deck
+
+
+#------------------------------------------------------------------------------
+# Margins
+#------------------------------------------------------------------------------
+
+def margin(polarity, vds, vdsat):
+    """VDS - VDSsat in volts, positive when the device is saturated.
+
+    The kit reports both negative for a PMOS, so the magnitudes are compared.
+    """
+    if polarity not in ("n", "p"):
+        raise search.MeasureError(f"unknown polarity {polarity!r}")
+    sign = 1 if polarity == "n" else -1
+    if sign * vdsat < 0:
+        raise search.MeasureError(f"VDSsat of the wrong sign for a {polarity}MOS: {vdsat}")
+    return sign * vds - sign * vdsat
+
+
+def margins(devices, text):
+    rows = []
+    for path, polarity, model in devices:
+        values = {}
+        for quantity in QUANTITIES:
+            found = search.parse_values(text, f"@{path}[{quantity}]")
+            if len(found) != 1:
+                raise search.MeasureError(f"{path}: expected one {quantity}, got {found}")
+            values[quantity] = found[0]
+        rows.append({
+            "device": path,
+            "model": model,
+            "vds": values["vds"],
+            "vdsat": values["vdsat"],
+            "id": values["id"],
+            "margin": margin(polarity, values["vds"], values["vdsat"]),
+            "switch": abs(values["vds"]) < SWITCH_VDS,
+        })
+    return sorted(rows, key=lambda row: row["margin"])
+
+
+def worst_margin(rows):
+    judged = [row["margin"] for row in rows if not row["switch"]]
+    if not judged:
+        raise search.MeasureError("every device sits as a switch")
+    return min(judged)
+
+
+def short_name(path):
+    parts = path.split(".")
+    return ".".join(parts[2:-1])
+
+
+#------------------------------------------------------------------------------
+# Bench
+#------------------------------------------------------------------------------
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = os.environ["SIGNOFF_HEADER"]
+        cells = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"headroom: {missing} is not set; run through the sign-off command", file=sys.stderr)
+        return 2
+
+    try:
+        text = Path(cells).read_text() + "\n" + TOP.read_text()
+        devices = netlist.transistors(text, "teal_anchor", "xdut")
+        if not devices:
+            raise search.MeasureError("no kit transistor found below teal_anchor")
+        deck = write_deck(folder, header, cells, TOP, devices)
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, text=True,
+                                capture_output=True, timeout=600)
+        (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise search.MeasureError(f"ngspice exited with {result.returncode}")
+        vref = search.parse_values(result.stdout, "v(vref)")
+        if len(vref) != 1:
+            raise search.MeasureError(f"expected one VREF, got {vref}")
+        rows = margins(devices, result.stdout)
+    except (search.MeasureError, netlist.NetlistError, subprocess.TimeoutExpired) as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+
+    print(f"# corner {os.environ.get('SIGNOFF_CORNER', '?')}, VDD {os.environ.get('SIGNOFF_VDD', '?')} V, "
+          f"{os.environ.get('SIGNOFF_TEMP', '?')} C, VREF {1e3 * vref[0]:.2f} mV")
+    print(f"# {'device':32s} {'model':28s} {'VDS':>8s} {'VDSsat':>8s} {'ID nA':>9s} {'margin':>8s}")
+    for row in rows:
+        note = "  switch" if row["switch"] else ""
+        print(f"# {short_name(row['device']):32s} {row['model']:28s} {row['vds']:8.3f} {row['vdsat']:8.3f} "
+              f"{1e9 * row['id']:9.1f} {row['margin']:8.3f}{note}")
+    print(f"worst_margin_v = {worst_margin(rows):.4f}")
+    print(f"vref_mv = {1e3 * vref[0]:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+//==============================================================================
+// wake_sequencer.sv
+// READY delay counter for the reference wake-up
+//==============================================================================
+
+`timescale 1ns / 1ps
+
+module wake_sequencer #(
+  parameter int SETTLE_CYCLES = 30
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic en,
+  output logic ready
+);
+
+  localparam int COUNT_WIDTH = $clog2(SETTLE_CYCLES + 1);
+
+  //----------------------------------------------------------------------------
+  // Clear
+  //----------------------------------------------------------------------------
+
+  // EN is folded into the asynchronous clear so that READY drops with EN
+  // without waiting for a clock edge. It also holds the synchroniser clear.
+  logic clear_n;
+
+  assign clear_n = rst_n & en;
+
+  //----------------------------------------------------------------------------
+  // Enable synchroniser
+  //----------------------------------------------------------------------------
+
+  logic [1:0] en_sync;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n)
+      en_sync <= 2'b00;
+    else
+      en_sync <= {en_sync[0], 1'b1};
+  end
+
+  //----------------------------------------------------------------------------
+  // Settle counter
+  //----------------------------------------------------------------------------
+
+  logic [COUNT_WIDTH-1:0] count;
+
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
+      count <= '0;
+      ready <= 1'b0;
+    end else if (en_sync[1] && !ready) begin
+      if (count == COUNT_WIDTH'(SETTLE_CYCLES))
+        ready <= 1'b1;
+      else
+        count <= count + 1'b1;
+    end
+  end
+
+endmodule

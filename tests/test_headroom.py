@@ -1,0 +1,87 @@
+#==============================================================================
+# test_headroom.py
+# Tests of the hierarchy walk and saturation margins
+#==============================================================================
+
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import headroom
+import netlist
+import trim_search as search
+
+NETLIST = """
+* two levels
+.subckt leaf a b
+xm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 $ comment m=2
+xm2 a b
++ 0 0 sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xr1 a b 0 sky130_fd_pr__res_high_po w=1.41 l=88
+.ends leaf
+.subckt top p q
+xone p q leaf
+xtwo q p leaf
+.ends top
+"""
+
+
+class Hierarchy(unittest.TestCase):
+
+    def test_paths_and_polarity(self):
+        found = netlist.transistors(NETLIST, "top", "xdut")
+        self.assertEqual([path for path, _, _ in found], [
+            "m.xdut.xone.xm1.msky130_fd_pr__nfet_01v8",
+            "m.xdut.xone.xm2.msky130_fd_pr__pfet_01v8_lvt",
+            "m.xdut.xtwo.xm1.msky130_fd_pr__nfet_01v8",
+            "m.xdut.xtwo.xm2.msky130_fd_pr__pfet_01v8_lvt",
+        ])
+        self.assertEqual([polarity for _, polarity, _ in found], ["n", "p", "n", "p"])
+
+    def test_missing_top_fails(self):
+        with self.assertRaises(netlist.NetlistError):
+            netlist.transistors(NETLIST, "nothere", "xdut")
+
+    def test_unclosed_subcircuit_fails(self):
+        with self.assertRaises(netlist.NetlistError):
+            netlist.subcircuits(".subckt open a\nxm1 a a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1\n")
+
+
+class Margins(unittest.TestCase):
+
+    def test_nmos_and_pmos_signs(self):
+        self.assertAlmostEqual(headroom.margin("n", 0.30, 0.10), 0.20)
+        self.assertAlmostEqual(headroom.margin("p", -0.30, -0.10), 0.20)
+        self.assertAlmostEqual(headroom.margin("p", -0.05, -0.10), -0.05)
+
+    def test_wrong_sign_fails(self):
+        with self.assertRaises(search.MeasureError):
+            headroom.margin("p", -0.3, 0.1)
+
+    def test_sorted_worst_first_either_order(self):
+        devices = [("m.a.xm1.mx", "n", "x"), ("m.a.xm2.mx", "n", "x")]
+        low_first = "@m.a.xm1.mx[vds] = 0.2\n@m.a.xm1.mx[vdsat] = 0.15\n@m.a.xm1.mx[id] = 1e-6\n" \
+                    "@m.a.xm2.mx[vds] = 0.5\n@m.a.xm2.mx[vdsat] = 0.1\n@m.a.xm2.mx[id] = 1e-6\n"
+        high_first = low_first.replace("xm1", "xm3").replace("xm2", "xm1").replace("xm3", "xm2")
+        for text, worst in ((low_first, "m.a.xm1.mx"), (high_first, "m.a.xm2.mx")):
+            rows = headroom.margins(devices, text)
+            self.assertEqual(rows[0]["device"], worst)
+            self.assertAlmostEqual(headroom.worst_margin(rows), 0.05)
+
+    def test_switch_not_judged(self):
+        devices = [("m.a.xs.mx", "n", "x"), ("m.a.xm.mx", "n", "x")]
+        text = "@m.a.xs.mx[vds] = 0.001\n@m.a.xs.mx[vdsat] = 0.2\n@m.a.xs.mx[id] = 1e-6\n" \
+               "@m.a.xm.mx[vds] = 0.4\n@m.a.xm.mx[vdsat] = 0.1\n@m.a.xm.mx[id] = 1e-6\n"
+        self.assertAlmostEqual(headroom.worst_margin(headroom.margins(devices, text)), 0.3)
+
+    def test_missing_value_fails(self):
+        devices = [("m.a.xm1.mx", "n", "x")]
+        with self.assertRaises(search.MeasureError):
+            headroom.margins(devices, "@m.a.xm1.mx[vds] = 0.2\n@m.a.xm1.mx[id] = 1e-6\n")
+
+
+if __name__ == "__main__":
+    unittest.main()
