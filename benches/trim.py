@@ -20,7 +20,7 @@ NOMINAL_MV = 600.0
 # The code is chosen at 27 C and 1.8 V, where VREF sits near the top of its
 # temperature bow. Aiming half the typical bow above 600 mV centres the bow
 # in the band. The bow is the tc bench's figure at tt (see the datasheet).
-TYPICAL_BOW_MV = 1.6
+TYPICAL_BOW_MV = 0.7
 TARGET_MV = NOMINAL_MV + TYPICAL_BOW_MV / 2
 
 TRIM_TEMP = 27.0

@@ -13,7 +13,7 @@ from pathlib import Path
 # R1 is R1_UNITS in series plus a group of R1_PARALLEL units in parallel
 # (0 for none) for the fraction of a unit.
 R1_UNITS    = 4
-R1_PARALLEL = 6
+R1_PARALLEL = 4
 R2A_UNITS   = 18
 R2B_UNITS   = 26
 
@@ -22,6 +22,7 @@ WIRE_FF   = {"VX": 20, "Y": 20, "VG": 40, "INP": 10, "INN": 10}
 
 UNIT   = "sky130_fd_pr__res_high_po w=1.41 l=88"
 PFET   = "sky130_fd_pr__pfet_01v8_lvt"
+PLOGIC = "sky130_fd_pr__pfet_01v8"
 NFET   = "sky130_fd_pr__nfet_01v8"
 PNP    = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
 CAP    = "sky130_fd_pr__cap_mim_m3_1"
@@ -48,7 +49,7 @@ def string(prefix, top, bottom, count, reason):
     lines = [f"* {reason}"]
     nodes = [top] + [f"{prefix}_{index}" for index in range(1, count)] + [bottom]
     for index in range(count):
-        lines.append(f"x{prefix}_{index + 1:<3} {nodes[index]:<8} {nodes[index + 1]:<8} VSS {UNIT}")
+        lines.append(f"{'x' + prefix + '_' + str(index + 1):<10} {nodes[index]:<8} {nodes[index + 1]:<8} VSS {UNIT}")
     return lines
 
 
@@ -81,19 +82,25 @@ def netlist():
     lines.append("")
 
     lines += ruled("Resistors")
+    lines.append("* Every resistor is one res_high_po unit of about 20.5 kOhm, so the")
+    lines.append("* ratios that set VREF and its TC hold by count.")
+    r1 = R1_UNITS + (1 / R1_PARALLEL if R1_PARALLEL else 0)
+    r2 = R2A_UNITS + R2B_UNITS
+    reason = f"R1, {r1:g} units, R2/R1 = {r2 / r1:.2f} for the flattest box TC"
     if R1_PARALLEL:
-        lines += string("r1", "Y", "r1_f", R1_UNITS, "R1 sets the PTAT current")
+        lines += string("r1", "Y", "r1_f", R1_UNITS, reason)
         lines.append(f"* fraction of a unit, {R1_PARALLEL} units in parallel")
         for index in range(R1_PARALLEL):
-            lines.append(f"{'xr1f_' + str(index + 1):<8} r1_f     Y1       VSS {UNIT}")
+            lines.append(f"{'xr1f_' + str(index + 1):<10} {'r1_f':<8} {'Y1':<8} VSS {UNIT}")
     else:
-        lines += string("r1", "Y", "Y1", R1_UNITS, "R1 sets the PTAT current")
+        lines += string("r1", "Y", "Y1", R1_UNITS, reason)
     lines.append("")
-    lines += string("r2ax", "VX", "INN", R2A_UNITS, "R2a on X")
-    lines += string("r2bx", "INN", "VSS", R2B_UNITS, "R2b on X")
+    tap = f"taps at {R2B_UNITS / r2:.2f} of VEB suit the amplifier input range"
+    lines += string("r2ax", "VX", "INN", R2A_UNITS, f"R2a on X, {R2A_UNITS} units")
+    lines += string("r2bx", "INN", "VSS", R2B_UNITS, f"R2b on X, {R2B_UNITS} units, {tap}")
     lines.append("")
-    lines += string("r2ay", "Y", "INP", R2A_UNITS, "R2a on Y")
-    lines += string("r2by", "INP", "VSS", R2B_UNITS, "R2b on Y")
+    lines += string("r2ay", "Y", "INP", R2A_UNITS, f"R2a on Y, {R2A_UNITS} units")
+    lines += string("r2by", "INP", "VSS", R2B_UNITS, f"R2b on Y, {R2B_UNITS} units")
     lines.append("")
 
     lines += ruled("Compensation")
@@ -102,12 +109,14 @@ def netlist():
     lines.append("")
 
     lines += ruled("Power-down")
+    lines.append("* The PMOS clamp needs a low gate while EN is low, so ENB is inverted")
+    lines.append("* once more and the EN pin sees only one small gate.")
     lines.append(mos("xmenbn", "ENB", "EN", "VSS", "VSS", NFET, 1, 0.15, "minimum inverter"))
-    lines.append(mos("xmenbp", "ENB", "EN", "VDD", "VDD", PFET.replace("_lvt", ""), 1, 0.15, "minimum inverter"))
+    lines.append(mos("xmenbp", "ENB", "EN", "VDD", "VDD", PLOGIC, 1, 0.15, "minimum inverter"))
     lines.append(mos("xmenn", "ENBUF", "ENB", "VSS", "VSS", NFET, 1, 0.15, "restores EN with a sharp edge"))
-    lines.append(mos("xmenp", "ENBUF", "ENB", "VDD", "VDD", PFET.replace("_lvt", ""), 1, 0.15, "restores EN with a sharp edge"))
-    lines.append(mos("xmclamp", "VG", "ENBUF", "VDD", "VDD", PFET.replace("_lvt", ""), 2, 0.15,
-                     "pulls 8 pF on VG to VDD well inside 1 us"))
+    lines.append(mos("xmenp", "ENBUF", "ENB", "VDD", "VDD", PLOGIC, 1, 0.15, "restores EN with a sharp edge"))
+    lines.append(mos("xmclamp", "VG", "ENBUF", "VDD", "VDD", PLOGIC, 2, 1,
+                     "L=1 keeps hot leakage into VG near 1 pA"))
     lines.append("")
 
     lines += ruled("Estimated wire load, removed once drawn")

@@ -12,8 +12,8 @@ from pathlib import Path
 
 # Base of R3 in whole units, plus one group of BASE_PARALLEL units in
 # parallel (0 for none) for the fraction of a unit.
-BASE_UNITS    = 21
-BASE_PARALLEL = 0
+BASE_UNITS    = 20
+BASE_PARALLEL = 5
 
 # Segments as (units in series, strings in parallel). The LSB is one sixth
 # of a unit, so every segment is built from whole units and matches by count.
@@ -24,7 +24,7 @@ SEGMENTS = [
     (4, 3, "8 LSB, three strings of four"),
 ]
 
-SWITCH_W = 8           # um, about 50 ohm on, equal in every path
+SWITCH_W = 8           # um, about 80 ohm on, equal in every path
 
 UNIT   = "sky130_fd_pr__res_high_po w=1.41 l=88"
 NFET   = "sky130_fd_pr__nfet_01v8"
@@ -72,6 +72,8 @@ def netlist():
     bottoms = tops[1:] + ["VSS"]
 
     lines += ruled("Base resistor")
+    lines.append("* Every resistor is one res_high_po unit of about 20.5 kOhm. The LSB is a")
+    lines.append("* sixth of a unit (0.776% of VREF), so steps match R2 by count.")
     if BASE_PARALLEL:
         lines += series("rb", "VREF", "base_f", BASE_UNITS)
         lines.append(f"* fraction of a unit, {BASE_PARALLEL} units in parallel")
@@ -92,9 +94,9 @@ def netlist():
             name = f"rs{bit}{chr(ord('a') + string)}"
             lines += series(name, top, f"seg{bit}", count)
         lines.append(mos(f"xms{bit}", f"seg{bit}", f"on{bit}", bottom, "VSS", NFET, SWITCH_W, 0.15,
-                         "segment path switch"))
+                         "about 80 ohm on, as its bypass"))
         lines.append(mos(f"xmb{bit}", top, f"off{bit}", bottom, "VSS", NFET, SWITCH_W, 0.15,
-                         "bypass switch, same size"))
+                         "bypass, same size as the segment switch"))
         lines.append("")
 
     lines += ruled("Trim decode")
