@@ -206,7 +206,83 @@ def ripple_figures(folder):
     }
 
 
-BENCHES = {"psr_tran": psr_tran_figures, "ripple": ripple_figures}
+# VREF's final value of a wake is its mean over the last 3 to 1 us before
+# EN falls (or the run ends), and READY is judged against it.
+FINAL_WINDOW = (3e-6, 1e-6)
+SETTLE_BAND = 0.01
+IDD_WINDOW = (10e-6, 2e-6)
+
+
+def _final(time, vref, stop):
+    return mean(time, vref, stop - FINAL_WINDOW[0], stop - FINAL_WINDOW[1])
+
+
+def _ready_error(time, ready, vref, half, start, stop, what):
+    rise = first_crossing(time, ready, half, True, start)
+    if rise is None or rise >= stop:
+        raise MeasureError(f"READY never rose during {what}")
+    final = _final(time, vref, stop)
+    error = 100 * abs(value_at(time, vref, rise) - final) / abs(final)
+    return rise, final, error
+
+
+def wake_figures(folder):
+    table = read_table(Path(folder) / "wake.txt", ["v(vdd)", "v(en)", "v(ready)", "v(vref)", "i(vsupply)"])
+    time, en, ready, vref = table["time"], table["v(en)"], table["v(ready)"], table["v(vref)"]
+    half = table["v(vdd)"][0] / 2
+    if half <= 0:
+        raise MeasureError("VDD is not up at the start of the run")
+
+    rises = crossings(time, en, half, rising=True)
+    falls = crossings(time, en, half, rising=False)
+    if not rises:
+        raise MeasureError("EN never rose")
+
+    ready_times, errors, finals, windows = [], [], [], []
+    for number, start in enumerate(rises, start=1):
+        stop = next((fall for fall in falls if fall > start), time[-1])
+        rise, final, error = _ready_error(time, ready, vref, half, start, stop, f"wake {number}")
+        ready_times.append(1e6 * (rise - start))
+        errors.append(error)
+        finals.append(final)
+        windows.append((start, stop))
+
+    start, stop = windows[0]
+    settled = settle_time(time, vref, finals[0], SETTLE_BAND, start, stop - FINAL_WINDOW[1])
+    supply = mean(time, table["i(vsupply)"], stop - IDD_WINDOW[0], stop - IDD_WINDOW[1])
+    return {
+        "t_ready_us": ready_times,
+        "vref_at_ready_err_pct": errors,
+        "vref_mv": 1e3 * finals[0],
+        "t_settle_us": 1e6 * (settled - start),
+        "idd_ua": -1e6 * supply,
+    }
+
+
+def power_on_figures(folder):
+    table = read_table(Path(folder) / "power_on.txt", ["v(vdd)", "v(rst_n)", "v(ready)", "v(vref)"])
+    time, ready, vref = table["time"], table["v(ready)"], table["v(vref)"]
+    half = table["v(vdd)"][-1] / 2
+    release = first_crossing(time, table["v(rst_n)"], half, True, time[0])
+    if release is None:
+        raise MeasureError("RST_N never released")
+    early = first_crossing(time, ready, half, True, time[0])
+    if early is not None and early < release:
+        raise MeasureError("READY rose before RST_N released")
+    rise, final, error = _ready_error(time, ready, vref, half, release, time[-1], "the power-on run")
+    return {
+        "vref_mv": 1e3 * final,
+        "t_ready_us": 1e6 * (rise - release),
+        "vref_at_ready_err_pct": error,
+    }
+
+
+BENCHES = {
+    "psr_tran": psr_tran_figures,
+    "ripple": ripple_figures,
+    "wake": wake_figures,
+    "power_on": power_on_figures,
+}
 
 
 def main(arguments):
@@ -223,7 +299,8 @@ def main(arguments):
         print(f"waveform: {arguments[0]}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        for item in value if isinstance(value, list) else [value]:
+            print(f"{name} = {item:.6g}")
     return 0
 
 

@@ -177,5 +177,102 @@ class Benches(unittest.TestCase):
         self.assertNotIn(" = ", result.stdout)
 
 
+#------------------------------------------------------------------------------
+# Wake and power-on
+#------------------------------------------------------------------------------
+
+def wake_table(ready_delays, power_downs, tau=3e-6, settled=0.6, gap=50e-6):
+    """EN, READY and VREF of a macro that settles exponentially after EN."""
+    edges, instant = [], 5e-6
+    for number, delay in enumerate(ready_delays):
+        edges.append((instant, instant + gap))
+        instant += gap + (power_downs[number] if number < len(power_downs) else 0)
+    stop = edges[-1][1] + 0.5e-6
+    time = [step * 50e-9 for step in range(int(stop / 50e-9) + 1)]
+    en, ready, vref, supply = [], [], [], []
+    for t in time:
+        wake = next((index for index, (rise, fall) in enumerate(edges) if rise <= t < fall), None)
+        if wake is None:
+            en.append(0.0)
+            ready.append(0.0)
+            vref.append(0.0)
+            supply.append(-1e-9)
+            continue
+        rise = edges[wake][0]
+        en.append(1.8)
+        ready.append(1.8 if t >= rise + ready_delays[wake] else 0.0)
+        vref.append(settled * (1 - math.exp(-(t - rise) / tau)))
+        supply.append(-6e-6)
+    return {"time": time, "v(vdd)": [1.8] * len(time), "v(en)": en, "v(ready)": ready,
+            "v(vref)": vref, "i(vsupply)": supply}
+
+
+class Wake(unittest.TestCase):
+
+    def test_known_wakes(self):
+        columns = wake_table([32e-6, 10e-6, 33e-6], [0.3e-6, 1e-6])
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "wake.txt", columns)
+            figures = waveform.wake_figures(folder)
+        self.assertEqual(len(figures["t_ready_us"]), 3)
+        for measured, expected in zip(figures["t_ready_us"], [32, 10, 33]):
+            self.assertAlmostEqual(measured, expected, delta=0.06)
+        # 10 us is 3.33 tau, where VREF is still 3.57% short
+        self.assertAlmostEqual(figures["vref_at_ready_err_pct"][1], 100 * math.exp(-10 / 3), delta=0.05)
+        self.assertLess(figures["vref_at_ready_err_pct"][0], 0.01)
+        self.assertAlmostEqual(figures["vref_mv"], 600.0, delta=0.01)
+        self.assertAlmostEqual(figures["t_settle_us"], 3 * math.log(100), delta=0.06)
+        self.assertAlmostEqual(figures["idd_ua"], 6.0, delta=1e-6)
+
+    def test_ready_that_never_rises_fails(self):
+        columns = wake_table([32e-6, 60e-6], [1e-6])
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "wake.txt", columns)
+            with self.assertRaises(waveform.MeasureError):
+                waveform.wake_figures(folder)
+
+    def test_missing_current_fails(self):
+        columns = wake_table([32e-6], [])
+        del columns["i(vsupply)"]
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "wake.txt", columns)
+            with self.assertRaises(waveform.MeasureError):
+                waveform.wake_figures(folder)
+
+
+def power_on_table(release, ready_at, tau=4e-6, stop=80e-6):
+    time = [step * 50e-9 for step in range(int(stop / 50e-9) + 1)]
+    return {
+        "time": time,
+        "v(vdd)": [min(1.8, 1.8 * t / release) for t in time],
+        "v(rst_n)": [1.8 if t >= release else 0.0 for t in time],
+        "v(ready)": [1.8 if t >= ready_at else 0.0 for t in time],
+        "v(vref)": [0.6 * (1 - math.exp(-t / tau)) for t in time],
+    }
+
+
+class PowerOn(unittest.TestCase):
+
+    def test_known_ready(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "power_on.txt", power_on_table(1e-6, 21e-6))
+            figures = waveform.power_on_figures(folder)
+        self.assertAlmostEqual(figures["t_ready_us"], 20.0, delta=0.06)
+        self.assertAlmostEqual(figures["vref_at_ready_err_pct"], 100 * math.exp(-21 / 4), delta=0.02)
+        self.assertAlmostEqual(figures["vref_mv"], 600.0, delta=0.01)
+
+    def test_early_ready_counts_against_final(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "power_on.txt", power_on_table(1e-6, 5e-6))
+            figures = waveform.power_on_figures(folder)
+        self.assertAlmostEqual(figures["vref_at_ready_err_pct"], 100 * math.exp(-5 / 4), delta=0.3)
+
+    def test_ready_before_reset_release_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "power_on.txt", power_on_table(10e-6, 2e-6))
+            with self.assertRaises(waveform.MeasureError):
+                waveform.power_on_figures(folder)
+
+
 if __name__ == "__main__":
     unittest.main()

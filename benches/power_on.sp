@@ -1,0 +1,66 @@
+power_on bench: VREF and READY after VDD ramps from 0 V
+*==============================================================================
+* power_on.sp
+* Supply ramp testbench with EN tied high
+*==============================================================================
+
+.include ../circuits/teal_anchor.spice
+
+.param ramp_time = 1e-6
+.param settle_time = 60u
+
+*------------------------------------------------------------------------------
+* Supply ramp
+*------------------------------------------------------------------------------
+vsupply VDD_SRC 0     pwl(0 0 {ramp_time} {vdd})
+rsupply VDD_SRC VDD   1
+
+*------------------------------------------------------------------------------
+* Logic drivers
+*------------------------------------------------------------------------------
+* EN follows the supply, and RST_N is held low until the ramp ends
+ven    EN_SRC  0     pwl(0 0 {ramp_time} {vdd})
+ren    EN_SRC  EN    1k
+vrst   RST_SRC 0     pwl(0 0 {ramp_time} 0 {ramp_time + 5n} {vdd})
+rrst   RST_SRC RST_N 1k
+vclk   CLK_SRC 0     pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk   CLK_SRC CLK   1k
+
+* nominal code 1000
+vtrim0 T0_SRC  0     0
+rtrim0 T0_SRC  TRIM0 1k
+vtrim1 T1_SRC  0     0
+rtrim1 T1_SRC  TRIM1 1k
+vtrim2 T2_SRC  0     0
+rtrim2 T2_SRC  TRIM2 1k
+vtrim3 T3_SRC  0     pwl(0 0 {ramp_time} {vdd})
+rtrim3 T3_SRC  TRIM3 1k
+
+*------------------------------------------------------------------------------
+* Macro and load
+*------------------------------------------------------------------------------
+xdut   VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF teal_anchor
+cload  VREF    0     1p
+
+*------------------------------------------------------------------------------
+* Wake sequencer in Icarus
+*------------------------------------------------------------------------------
+.model seq_in  adc_bridge(in_low=0.6 in_high=1.0)
+.model seq_out dac_bridge(out_low=0 out_high={vdd})
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
+aseq_in  [CLK RST_N EN] [clk_d rst_n_d en_d] seq_in
+aseq     [clk_d rst_n_d en_d] [ready_d]      seq_rtl
+aseq_out [ready_d] [READY]                   seq_out
+
+.tran 50n {ramp_time + settle_time}
+
+.control
+set num_threads=1
+save v(VDD) v(RST_N) v(READY) v(VREF)
+run
+set wr_singlescale
+set wr_vecnames
+wrdata power_on.txt v(VDD) v(RST_N) v(READY) v(VREF)
+.endc
+
+.end

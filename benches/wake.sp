@@ -1,0 +1,71 @@
+wake bench: READY timing and VREF accuracy over repeated wake-ups
+*==============================================================================
+* wake.sp
+* Wake-up and short power-down testbench
+*==============================================================================
+
+.include ../circuits/teal_anchor.spice
+
+*------------------------------------------------------------------------------
+* Supply
+*------------------------------------------------------------------------------
+vsupply VDD_SRC 0     {vdd}
+rsupply VDD_SRC VDD   1
+
+*------------------------------------------------------------------------------
+* Enable schedule
+*------------------------------------------------------------------------------
+* Power-down for 5 us first, then five wakes 50 us apart. The power-downs
+* ahead of wakes 2 to 5 last 0.3, 0.2, 1 and 10 us.
+ven    EN_SRC  0  pwl(0 0  5u 0  5.005u {vdd}
++                    55u {vdd}   55.005u 0   55.3u 0   55.305u {vdd}
++                    105.3u {vdd}  105.305u 0  105.5u 0  105.505u {vdd}
++                    155.5u {vdd}  155.505u 0  156.5u 0  156.505u {vdd}
++                    206.5u {vdd}  206.505u 0  216.5u 0  216.505u {vdd}
++                    264.5u {vdd}  264.505u 0)
+ren    EN_SRC  EN    1k
+
+*------------------------------------------------------------------------------
+* Logic drivers
+*------------------------------------------------------------------------------
+vclk   CLK_SRC 0     pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
+rclk   CLK_SRC CLK   1k
+vrst   RST_SRC 0     {vdd}
+rrst   RST_SRC RST_N 1k
+
+* nominal code 1000
+vtrim0 T0_SRC  0     0
+rtrim0 T0_SRC  TRIM0 1k
+vtrim1 T1_SRC  0     0
+rtrim1 T1_SRC  TRIM1 1k
+vtrim2 T2_SRC  0     0
+rtrim2 T2_SRC  TRIM2 1k
+vtrim3 T3_SRC  0     {vdd}
+rtrim3 T3_SRC  TRIM3 1k
+
+*------------------------------------------------------------------------------
+* Macro and load
+*------------------------------------------------------------------------------
+xdut   VDD 0 EN TRIM0 TRIM1 TRIM2 TRIM3 VREF teal_anchor
+cload  VREF    0     1p
+
+*------------------------------------------------------------------------------
+* Wake sequencer in Icarus
+*------------------------------------------------------------------------------
+.model seq_in  adc_bridge(in_low=0.6 in_high=1.0)
+.model seq_out dac_bridge(out_low=0 out_high={vdd})
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
+aseq_in  [CLK RST_N EN] [clk_d rst_n_d en_d] seq_in
+aseq     [clk_d rst_n_d en_d] [ready_d]      seq_rtl
+aseq_out [ready_d] [READY]                   seq_out
+
+.control
+set num_threads=1
+save v(VDD) v(EN) v(READY) v(VREF) i(vsupply)
+tran 50n 265u
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(VDD) v(EN) v(READY) v(VREF) i(vsupply)
+.endc
+
+.end

@@ -1,0 +1,123 @@
+*==============================================================================
+* cascode_bias.spice
+* Self-biased current generator and cascode gates
+*==============================================================================
+
+.subckt cascode_bias VDD VSS EN VC VBP VCP VCN
+
+*------------------------------------------------------------------------------
+* Enable inverter and buffer
+*------------------------------------------------------------------------------
+xmenp  ENB    EN     VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ minimum logic
+xmenn  ENB    EN     VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum logic
+xmbfp  ENBUF  ENB    VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26  $ minimum logic
+xmbfn  ENBUF  ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum logic
+
+*------------------------------------------------------------------------------
+* Beta multiplier
+*------------------------------------------------------------------------------
+* The drop across RC puts VC below VBP, and the drop across RN puts VCN
+* above VBN. Both carry the generator current, which is set by a PTAT
+* voltage across RS, so each drop is a ratio of resistors times a PTAT
+* voltage and follows the subthreshold VDSsat of the mirrors it serves.
+xmpa   VBP    VBP    VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit, near M1 density
+xmpb   VCN    VBP    VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
+
+xmnb   VBN    VBN    VSS    VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ weak inversion, amplifier cascode density
+xmna1  VC     VBN    RS     VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ one of eight, ratio sets VT*ln(8)
+xmna2  VC     VBN    RS     VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ one of eight
+xmna3  VC     VBN    RS     VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ one of eight
+xmna4  VC     VBN    RS     VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ one of eight
+xmna5  VC     VBN    RS     VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ one of eight
+xmna6  VC     VBN    RS     VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ one of eight
+xmna7  VC     VBN    RS     VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ one of eight
+xmna8  VC     VBN    RS     VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ one of eight
+
+* RS, about 750 kOhm
+xrs1   RS     RS1    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrs2   RS1    RS2    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrs3   RS2    VSS    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+
+* RC, VBP to VC, about 4 MOhm
+xrc1  VBP    RC1    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc2  RC1    RC2    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc3  RC2    RC3    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc4  RC3    RC4    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc5  RC4    RC5    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc6  RC5    RC6    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc7  RC6    RC7    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc8  RC7    RC8    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc9  RC8    RC9    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc10 RC9    RC10   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc11 RC10   RC11   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc12 RC11   RC12   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc13 RC12   RC13   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc14 RC13   RC14   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc15 RC14   RC15   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc16 RC15   VC     VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+
+* RN, VCN to VBN, about 3 MOhm
+xrn1   VCN    RN1    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn2   RN1    RN2    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn3   RN2    RN3    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn4   RN3    RN4    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn5   RN4    RN5    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn6   RN5    RN6    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn7   RN6    RN7    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn8   RN7    RN8    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn9   RN8    RN9    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn10  RN9    RN10   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn11  RN10   RN11   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrn12  RN11   VBN    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+
+*------------------------------------------------------------------------------
+* Amplifier PMOS cascode gate
+*------------------------------------------------------------------------------
+xmpp   VCPA   VCPA   VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit, replica of amplifier mirror
+xmnp   VCP    VBN    VSS    VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ copy of the generator current
+
+* RP, VCPA to VCP, about 2 MOhm
+xrp1  VCPA   RP1    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp2  RP1    RP2    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp3  RP2    RP3    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp4  RP3    RP4    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp5  RP4    RP5    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp6  RP5    RP6    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp7  RP6    RP7    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp8  RP7    VCP    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+
+*------------------------------------------------------------------------------
+* Cascode gate decoupling
+*------------------------------------------------------------------------------
+xcvc   VC     VDD                 sky130_fd_pr__cap_mim_m3_1  w=16   l=16                                         $ holds VC to VDD against the core drains
+xcvcp  VCP    VDD                 sky130_fd_pr__cap_mim_m3_1  w=10   l=10                                         $ holds VCP to VDD against VG
+xcvcn  VCN    VSS                 sky130_fd_pr__cap_mim_m3_1  w=10   l=10                                         $ holds VCN to VSS against VG
+
+*------------------------------------------------------------------------------
+* Start-up
+*------------------------------------------------------------------------------
+* SENSE is pulled up by a weak standard-VT stack whose gate is VCN. With no
+* generator current VCN sits at VSS, the stack pulls SENSE high and the
+* kick device drags VBP down. Once the generator runs, VCN shuts the stack
+* and the VBN copy holds SENSE at VSS.
+xmsen  SUPA   ENB    VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ off in power-down
+xmsw1  SUPB   VCN    SUPA   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
+xmsw2  SUPC   VCN    SUPB   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
+xmsw3  SUPD   VCN    SUPC   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
+xmsw4  SUPE   VCN    SUPD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
+xmsw5  SUPF   VCN    SUPE   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
+xmsw6  SENSE  VCN    SUPF   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
+xmsns  SENSE  VBN    VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ twice the generator current, wins over the stack
+xmkick VBP    SENSE  VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ kick on VBP
+
+*------------------------------------------------------------------------------
+* Power-down clamps
+*------------------------------------------------------------------------------
+xmcbp  VBP    ENBUF  VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
+xmcvc  VC     ENBUF  VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26  ps=2.26  $ clears 0.5 pF inside 1 us
+xmcvcp VCP    ENBUF  VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
+xmcvcn VCN    ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
+xmcvbn VBN    ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
+xmcsns SENSE  ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ keeps the kick off in power-down
+
+.ends cascode_bias
