@@ -45,10 +45,8 @@ ac dec 20 1 1meg
 let psr_db = db(v(vref))
 meas ac psr_1 find psr_db at=1
 meas ac psr_10k find psr_db at=10e3
-meas ac psr_worst max psr_db
 let psr_dc_db    = psr_1
 let psr_10k_db   = psr_10k
-let psr_worst_db = psr_worst
-print psr_dc_db psr_10k_db psr_worst_db
+print psr_dc_db psr_10k_db
 .endc
 .end
