@@ -38,23 +38,24 @@ xrs1   RS     RS1    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrs2   RS1    RS2    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrs3   RS2    VSS    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
 
-* RC, VBP to VC, about 4 MOhm
-xrc1   VBP    RC1    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc2   RC1    RC2    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc3   RC2    RC3    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc4   RC3    RC4    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc5   RC4    RC5    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc6   RC5    RC6    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc7   RC6    RC7    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc8   RC7    RC8    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc9   RC8    RC9    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc10  RC9    RC10   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc11  RC10   RC11   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc12  RC11   RC12   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc13  RC12   RC13   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc14  RC13   RC14   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc15  RC14   RC15   VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc16  RC15   VC     VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+* RC, VBP to VC, about 4 MOhm. RC and RP sit over an n-well at VDD, so
+* their body capacitance helps VBP, VC and VCP follow the supply.
+xrc1   VBP    RC1    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc2   RC1    RC2    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc3   RC2    RC3    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc4   RC3    RC4    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc5   RC4    RC5    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc6   RC5    RC6    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc7   RC6    RC7    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc8   RC7    RC8    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc9   RC8    RC9    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc10  RC9    RC10   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc11  RC10   RC11   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc12  RC11   RC12   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc13  RC12   RC13   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc14  RC13   RC14   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc15  RC14   RC15   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc16  RC15   VC     VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 
 * RN, VCN to VBN, about 3 MOhm
 xrn1   VCN    RN1    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
@@ -77,14 +78,14 @@ xmpp   VCPA   VCPA   VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0
 xmnp   VCP    VBN    VSS    VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ copy of the generator current
 
 * RP, VCPA to VCP, about 2 MOhm
-xrp1   VCPA   RP1    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrp2   RP1    RP2    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrp3   RP2    RP3    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrp4   RP3    RP4    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrp5   RP4    RP5    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrp6   RP5    RP6    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrp7   RP6    RP7    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrp8   RP7    VCP    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp1   VCPA   RP1    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp2   RP1    RP2    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp3   RP2    RP3    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp4   RP3    RP4    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp5   RP4    RP5    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp6   RP5    RP6    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp7   RP6    RP7    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp8   RP7    VCP    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 
 *------------------------------------------------------------------------------
 * Cascode gate decoupling

@@ -22,25 +22,27 @@ xmt2   TAIL   VBP    VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=8    ad=2
 *------------------------------------------------------------------------------
 * Input pair
 *------------------------------------------------------------------------------
-* Bodies sit at VDD. The body effect lifts TAIL, which keeps the pair
-* saturated above the NMOS loads with the taps down at 0.3 V.
-xmp1   DP     INP    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ 224 um2 a side, weak inversion
-xmp2   DP     INP    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
-xmp3   DP     INP    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
-xmp4   DP     INP    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
-xmp5   DP     INP    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
-xmp6   DP     INP    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
-xmp7   DP     INP    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
-xmp8   DP     INP    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
+* The pair sits in its own n-well tied to TAIL. A well at VDD couples
+* supply ripple into both taps through the gate-to-body capacitance, and
+* the unequal tap impedances turn it into a differential input. Without
+* body effect TAIL sits lower, which the core offsets with higher taps.
+xmp1   DP     INP    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ 224 um2 a side, weak inversion
+xmp2   DP     INP    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
+xmp3   DP     INP    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
+xmp4   DP     INP    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
+xmp5   DP     INP    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
+xmp6   DP     INP    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
+xmp7   DP     INP    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
+xmp8   DP     INP    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INP side
 
-xmn1   DN     INN    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ 224 um2 a side, weak inversion
-xmn2   DN     INN    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
-xmn3   DN     INN    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
-xmn4   DN     INN    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
-xmn5   DN     INN    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
-xmn6   DN     INN    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
-xmn7   DN     INN    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
-xmn8   DN     INN    TAIL   VDD   sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
+xmn1   DN     INN    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ 224 um2 a side, weak inversion
+xmn2   DN     INN    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
+xmn3   DN     INN    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
+xmn4   DN     INN    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
+xmn5   DN     INN    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
+xmn6   DN     INN    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
+xmn7   DN     INN    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
+xmn8   DN     INN    TAIL   TAIL  sky130_fd_pr__pfet_01v8_lvt w=7    l=4    ad=2.03  as=2.03  pd=14.58 ps=14.58 $ finger of INN side
 
 *------------------------------------------------------------------------------
 * NMOS loads and output mirrors
@@ -97,5 +99,10 @@ xmk23  VG     VCP    PO     VDD   sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1
 xmcpd  PD     ENBUF  VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
 xmcdp  DP     ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
 xmcdn  DN     ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
+
+*------------------------------------------------------------------------------
+* Estimated well load, removed once drawn
+*------------------------------------------------------------------------------
+cwtail TAIL   VSS    150f
 
 .ends error_amp

@@ -14,8 +14,10 @@ from pathlib import Path
 # (0 for none) for the fraction of a unit.
 R1_UNITS    = 4
 R1_PARALLEL = 4
-R2A_UNITS   = 18
-R2B_UNITS   = 26
+# The tap ratio sets the amplifier input common mode. Raising it buys input
+# pair headroom at ff_hot but adds loop gain and costs phase margin.
+R2A_UNITS   = 17
+R2B_UNITS   = 27
 
 CC_PLATES = 4          # parallel mim plates, 25 x 25 um each
 WIRE_FF   = {"VX": 20, "Y": 20, "VG": 40, "INP": 10, "INN": 10}
@@ -95,7 +97,7 @@ def netlist():
     else:
         lines += string("r1", "Y", "Y1", R1_UNITS, reason)
     lines.append("")
-    tap = f"taps at {R2B_UNITS / r2:.2f} of VEB suit the amplifier input range"
+    tap = f"taps at {R2B_UNITS / r2:.2f} of VEB for input pair headroom"
     lines += string("r2ax", "VX", "INN", R2A_UNITS, f"R2a on X, {R2A_UNITS} units")
     lines += string("r2bx", "INN", "VSS", R2B_UNITS, f"R2b on X, {R2B_UNITS} units, {tap}")
     lines.append("")
