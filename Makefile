@@ -47,10 +47,14 @@ wake: rtl
 
 # Saturation margin of every device at ss_cold with 1.57 V and at ff_hot
 # (85 C) with 1.62 V
+HEADROOM_RUNS := $(BUILD)/signoff/teal_anchor.sim.headroom/spec/headroom
+
 headroom: rtl
 	mkdir -p $(BUILD)/headroom
-	$(SIM) headroom --corner ss_cold --at vdd=1.57 | tee $(BUILD)/headroom/ss_cold_1v57.txt
-	$(SIM) headroom --corner ff_hot --at vdd=1.62 | tee $(BUILD)/headroom/ff_hot_1v62.txt
+	$(SIM) headroom --corner ss_cold --at vdd=1.57
+	cp $(HEADROOM_RUNS)/ss_cold_vdd_1.57/command.log $(BUILD)/headroom/ss_cold_1v57.txt
+	$(SIM) headroom --corner ff_hot --at vdd=1.62
+	cp $(HEADROOM_RUNS)/ff_hot_vdd_1.62/command.log $(BUILD)/headroom/ff_hot_1v62.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -18,8 +18,10 @@ TOP = ROOT / "circuits" / "teal_anchor.spice"
 QUANTITIES = ("vds", "vdsat", "id")
 
 # A device with under 20 mV across it is a closed switch or an idle clamp,
-# which is meant to sit in triode, so it is listed but not judged.
+# and one with under 1 nA is off. Both are meant to leave saturation, so
+# they are listed but not judged, as are the inner members of a series stack.
 SWITCH_VDS = 0.02
+OFF_ID = 1e-9
 
 
 #------------------------------------------------------------------------------
@@ -28,7 +30,7 @@ SWITCH_VDS = 0.02
 
 def write_deck(folder, header, cells, top, devices):
     prints = []
-    for path, _, _ in devices:
+    for path, *_ in devices:
         prints += [f"print @{path}[{quantity}]" for quantity in QUANTITIES]
     deck = folder / "headroom_bench.sp"
     deck.write_text("\n".join([
@@ -62,22 +64,22 @@ def write_deck(folder, header, cells, top, devices):
 # Margins
 #------------------------------------------------------------------------------
 
-def margin(polarity, vds, vdsat):
+def margin(vds, vdsat):
     """VDS - VDSsat in volts, positive when the device is saturated.
 
-    The kit reports both negative for a PMOS, so the magnitudes are compared.
+    The kit's BSIM4 devices report VDS and VDSsat normalised to the device
+    type, so both are positive for a saturated PMOS as for an NMOS. A device
+    run with drain and source swapped shows a negative VDS, and its
+    magnitude is compared.
     """
-    if polarity not in ("n", "p"):
-        raise search.MeasureError(f"unknown polarity {polarity!r}")
-    sign = 1 if polarity == "n" else -1
-    if sign * vdsat < 0:
-        raise search.MeasureError(f"VDSsat of the wrong sign for a {polarity}MOS: {vdsat}")
-    return sign * vds - sign * vdsat
+    if vdsat < 0:
+        raise search.MeasureError(f"negative VDSsat: {vdsat}")
+    return abs(vds) - vdsat
 
 
-def margins(devices, text):
+def margins(devices, text, inner=()):
     rows = []
-    for path, polarity, model in devices:
+    for path, _, model, *_ in devices:
         values = {}
         for quantity in QUANTITIES:
             found = search.parse_values(text, f"@{path}[{quantity}]")
@@ -90,16 +92,26 @@ def margins(devices, text):
             "vds": values["vds"],
             "vdsat": values["vdsat"],
             "id": values["id"],
-            "margin": margin(polarity, values["vds"], values["vdsat"]),
-            "switch": abs(values["vds"]) < SWITCH_VDS,
+            "margin": margin(values["vds"], values["vdsat"]),
+            "role": role(path, values, inner),
         })
     return sorted(rows, key=lambda row: row["margin"])
 
 
+def role(path, values, inner):
+    if path in inner:
+        return "stack"
+    if abs(values["vds"]) < SWITCH_VDS:
+        return "switch"
+    if abs(values["id"]) < OFF_ID:
+        return "off"
+    return ""
+
+
 def worst_margin(rows):
-    judged = [row["margin"] for row in rows if not row["switch"]]
+    judged = [row["margin"] for row in rows if not row["role"]]
     if not judged:
-        raise search.MeasureError("every device sits as a switch")
+        raise search.MeasureError("no device is judged")
     return min(judged)
 
 
@@ -123,7 +135,7 @@ def main():
 
     try:
         text = Path(cells).read_text() + "\n" + TOP.read_text()
-        devices = netlist.transistors(text, "teal_anchor", "xdut")
+        devices = netlist.transistors(text, "teal_anchor", "xdut", with_nets=True)
         if not devices:
             raise search.MeasureError("no kit transistor found below teal_anchor")
         deck = write_deck(folder, header, cells, TOP, devices)
@@ -135,7 +147,7 @@ def main():
         vref = search.parse_values(result.stdout, "v(vref)")
         if len(vref) != 1:
             raise search.MeasureError(f"expected one VREF, got {vref}")
-        rows = margins(devices, result.stdout)
+        rows = margins(devices, result.stdout, netlist.stacked(devices))
     except (search.MeasureError, netlist.NetlistError, subprocess.TimeoutExpired) as error:
         print(f"headroom: {error}", file=sys.stderr)
         return 1
@@ -144,7 +156,7 @@ def main():
           f"{os.environ.get('SIGNOFF_TEMP', '?')} C, VREF {1e3 * vref[0]:.2f} mV")
     print(f"# {'device':32s} {'model':28s} {'VDS':>8s} {'VDSsat':>8s} {'ID nA':>9s} {'margin':>8s}")
     for row in rows:
-        note = "  switch" if row["switch"] else ""
+        note = f"  {row['role']}" if row["role"] else ""
         print(f"# {short_name(row['device']):32s} {row['model']:28s} {row['vds']:8.3f} {row['vdsat']:8.3f} "
               f"{1e9 * row['id']:9.1f} {row['margin']:8.3f}{note}")
     print(f"worst_margin_v = {worst_margin(rows):.4f}")

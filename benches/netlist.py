@@ -61,28 +61,73 @@ def _target(fields):
     return names[-1].lower()
 
 
-def transistors(text, top, prefix):
+def ports(text):
+    """Port names of every subcircuit, by lower-case name."""
+    found = {}
+    for line in logical_lines(text):
+        fields = line.split()
+        if fields[0].lower() == ".subckt":
+            found[fields[1].lower()] = [field.lower() for field in fields[2:] if "=" not in field]
+    return found
+
+
+def transistors(text, top, prefix, with_nets=False):
     """(path, polarity, model) of every kit MOS below the top subcircuit.
 
     The path is the ngspice device name, such as
-    m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt.
+    m.xdut.xcore.xm1.msky130_fd_pr__pfet_01v8_lvt. With with_nets, each entry
+    also carries its (drain, gate, source) nets by hierarchical name, with
+    VDD and VSS kept global.
     """
     cells = subcircuits(text)
+    pins = ports(text)
     if top.lower() not in cells:
         raise NetlistError(f"no subcircuit {top}")
     found = []
 
-    def walk(cell, path, depth):
+    def net(name, path, mapping):
+        name = name.lower()
+        if name in mapping:
+            return mapping[name]
+        if name in ("vdd", "vss", "0"):
+            return name
+        return f"{path}.{name}"
+
+    def walk(cell, path, mapping, depth):
         if depth > 20:
             raise NetlistError(f"hierarchy deeper than 20 levels at {cell}")
         for fields in cells[cell]:
             target = _target(fields)
             instance = f"{path}.{fields[0].lower()}"
+            nodes = [field for field in fields[1:] if "=" not in field][:-1]
             match = KIT_MOS.match(target)
             if match:
-                found.append((f"m{instance}.m{target}", match.group(1), target))
+                if len(nodes) != 4:
+                    raise NetlistError(f"{instance}: a MOS needs four nodes")
+                entry = (f"m{instance}.m{target}", match.group(1), target)
+                if with_nets:
+                    entry += (tuple(net(node, path, mapping) for node in nodes[:3]),)
+                found.append(entry)
             elif target in cells:
-                walk(target, instance, depth + 1)
+                if len(nodes) != len(pins[target]):
+                    raise NetlistError(f"{instance}: {len(nodes)} nodes for {len(pins[target])} ports of {target}")
+                inner = {port: net(node, path, mapping) for port, node in zip(pins[target], nodes)}
+                walk(target, instance, inner, depth + 1)
 
-    walk(top.lower(), "." + prefix.lower(), 0)
+    top_ports = {port: port for port in pins[top.lower()]}
+    walk(top.lower(), "." + prefix.lower(), top_ports, 0)
     return found
+
+
+def stacked(devices):
+    """Paths of devices that feed the source of a like device on the same gate.
+
+    Such a device is an inner member of a series stack that acts as one long
+    transistor, so only the member at the drain end needs to be saturated.
+    """
+    inner = set()
+    for path, polarity, model, (drain, gate, _) in devices:
+        for other, other_polarity, other_model, (_, other_gate, other_source) in devices:
+            if other != path and other_model == model and other_gate == gate and other_source == drain:
+                inner.add(path)
+    return inner

@@ -41,6 +41,25 @@ class Hierarchy(unittest.TestCase):
         ])
         self.assertEqual([polarity for _, polarity, _ in found], ["n", "p", "n", "p"])
 
+    def test_nets_follow_ports(self):
+        found = netlist.transistors(NETLIST, "top", "xdut", with_nets=True)
+        self.assertEqual(found[0][3], ("p", "q", "0"))
+        self.assertEqual(found[2][3], ("q", "p", "0"))
+
+    def test_series_stack_inner_members(self):
+        text = """
+.subckt stack VDD OUT BIAS
+xm1 mid1 BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8
+xm2 mid2 BIAS mid1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8
+xm3 OUT BIAS mid2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8
+xc1 OUT OTHER mid2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8
+.ends stack
+"""
+        found = netlist.transistors(text, "stack", "xdut", with_nets=True)
+        inner = netlist.stacked(found)
+        self.assertEqual(inner, {"m.xdut.xm1.msky130_fd_pr__pfet_01v8_lvt",
+                                 "m.xdut.xm2.msky130_fd_pr__pfet_01v8_lvt"})
+
     def test_missing_top_fails(self):
         with self.assertRaises(netlist.NetlistError):
             netlist.transistors(NETLIST, "nothere", "xdut")
@@ -52,14 +71,16 @@ class Hierarchy(unittest.TestCase):
 
 class Margins(unittest.TestCase):
 
-    def test_nmos_and_pmos_signs(self):
-        self.assertAlmostEqual(headroom.margin("n", 0.30, 0.10), 0.20)
-        self.assertAlmostEqual(headroom.margin("p", -0.30, -0.10), 0.20)
-        self.assertAlmostEqual(headroom.margin("p", -0.05, -0.10), -0.05)
+    def test_known_margins(self):
+        self.assertAlmostEqual(headroom.margin(0.30, 0.10), 0.20)
+        self.assertAlmostEqual(headroom.margin(0.05, 0.10), -0.05)
 
-    def test_wrong_sign_fails(self):
+    def test_swapped_device_uses_magnitude(self):
+        self.assertAlmostEqual(headroom.margin(-0.30, 0.10), 0.20)
+
+    def test_negative_vdsat_fails(self):
         with self.assertRaises(search.MeasureError):
-            headroom.margin("p", -0.3, 0.1)
+            headroom.margin(0.3, -0.1)
 
     def test_sorted_worst_first_either_order(self):
         devices = [("m.a.xm1.mx", "n", "x"), ("m.a.xm2.mx", "n", "x")]
@@ -70,6 +91,16 @@ class Margins(unittest.TestCase):
             rows = headroom.margins(devices, text)
             self.assertEqual(rows[0]["device"], worst)
             self.assertAlmostEqual(headroom.worst_margin(rows), 0.05)
+
+    def test_stack_and_off_not_judged(self):
+        devices = [("m.a.xs.mx", "n", "x"), ("m.a.xo.mx", "n", "x"), ("m.a.xm.mx", "n", "x")]
+        text = "@m.a.xs.mx[vds] = 0.05\n@m.a.xs.mx[vdsat] = 0.2\n@m.a.xs.mx[id] = 1e-7\n" \
+               "@m.a.xo.mx[vds] = 0.05\n@m.a.xo.mx[vdsat] = 0.2\n@m.a.xo.mx[id] = 1e-12\n" \
+               "@m.a.xm.mx[vds] = 0.4\n@m.a.xm.mx[vdsat] = 0.1\n@m.a.xm.mx[id] = 1e-7\n"
+        rows = headroom.margins(devices, text, {"m.a.xs.mx"})
+        self.assertAlmostEqual(headroom.worst_margin(rows), 0.3)
+        self.assertEqual({row["device"]: row["role"] for row in rows},
+                         {"m.a.xs.mx": "stack", "m.a.xo.mx": "off", "m.a.xm.mx": ""})
 
     def test_switch_not_judged(self):
         devices = [("m.a.xs.mx", "n", "x"), ("m.a.xm.mx", "n", "x")]

@@ -105,3 +105,21 @@ Further targets are `make rtl` (the sequencer's .vvp for d_cosim), `make test`
 (the project's own tests alone) and `make headroom` (VDS − VDSsat of every
 device at ss_cold with 1.57 V and at ff_hot with 1.62 V, recorded in
 doc/headroom.rst).
+
+## 5 Notes on the first cut
+
+The blocks follow the plan, with these differences in the netlists.
+
+| Item | Plan | First cut | Reason |
+|---|---|---|---|
+| startup ports | VDD VSS EN VG VX | VDD VSS EN VG VX VBP | the VEB replica and the comparator are biased from cascode_bias |
+| trim_array ports | VDD VSS IOUT VREF TRIM[3:0] | VDD VSS VREF TRIM[3:0] | R3 hangs from VREF, so the core's IOUT is the net VREF |
+| R2 per side | 42 units | 44 units (R2a 18, R2b 26) | the LSB is then exactly a sixth of a unit, so the steps match R2 by count |
+| R1 | 4 units | 4.25 units (4 in series and 4 in parallel) | flattest box TC with the kit's pnp |
+
+The trim search aims at 600 mV plus half the typical temperature bow, which
+the tc bench gives as 0.69 mV at tt (schematic).
+
+Design failures met so far are described, each with its cause and fix, in
+doc/failures/. The design review findings and the runs that cover them are in
+doc/design_review.rst.
