@@ -61,7 +61,50 @@ counts. The other blocks are hand-written.
 
 ## 2 Results
 
-RESULTS
+Table 2 gives the worst figure of each row of the specification over the
+corners that the row names (tt at 1.8 V and 27 °C, ss_cold at 1.62 V and
+−40 °C with high resistors and capacitors, ff_hot at 1.98 V and 85 °C with low
+ones). Every figure comes from the schematic with junction areas and
+estimated wire loads, made by `signoff sim signoff/teal_anchor.toml BENCH
+--corner CORNER` on the first cut as committed here, one bench at one corner.
+The trim rows are the worst of 30 mismatch samples at each corner.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| vref_trimmed | ≤ 1.5% | 1.03% | 1.11% | 1.28% | trim |
+| trim_step | ≤ 0.8% | 0.788% | 0.789% | 0.788% | trim |
+| trim_range | ≥ 6% | 6.20% | 6.20% | 6.20% | trim |
+| tc_box (stretch 25) | ≤ 60 ppm/°C | 18.4 | 18.1 | 19.6 | tc |
+| vref_typical | 591 to 609 mV | 602.8 mV | | | wake |
+| vref_untrimmed | 564 to 636 mV | 602.8 mV | 602.2 mV | 600.9 mV | wake |
+| psr_dc | ≤ −50 dB | −74.4 dB | −66.3 dB | −82.2 dB | psr |
+| psr_10k | ≤ −30 dB | −49.9 dB | −47.3 dB | −51.4 dB | psr |
+| psr_tran_10k | ≤ −30 dB | −49.9 dB | −47.3 dB | −51.4 dB | psr_tran |
+| ripple_1m | ≤ 1% | 0.38% | 0.43% | 0.39% | ripple |
+| idd_active | ≤ 12 µA | 6.52 µA | | | wake |
+| ready_time | ≤ 50 µs | 32.5 µs | 32.5 µs | 32.5 µs | wake |
+| ready_accuracy | ≤ 1% | 0.0015% | 0.026% | 0.0044% | wake |
+| power_on | 564 to 636 mV | 602.8 mV | 602.2 mV | 600.9 mV | power_on |
+| power_on_ready_accuracy (own row) | ≤ 1% | 0.0030% | 0.020% | 0.0039% | power_on |
+| loop_phase_margin | ≥ 45° | 60.7° | 60.4° | 62.8° | loop |
+| model_agreement | ≤ 15% | not built | | | model |
+| sequencer_bench, sequencer_reset | 0 | not built | | | sequencer |
+| flow rows | slack ≥ 0, no violation | not built | | | flow |
+
+The wake bench wakes five times, once from a full power-down and then after
+power-downs of 0.3, 0.2, 1 and 10 µs, and the ready rows take the worst wake.
+The power_on figures are the worse of the 1 µs and 100 µs ramps. Table 2a
+gives further figures of the same runs.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| loop unity-gain frequency | 187 kHz | 174 kHz | 191 kHz | loop |
+| DC loop gain | 75.5 dB | 76.4 dB | 58.5 dB | loop |
+| EN to VREF inside its 1% band, first wake | 11.6 µs | 17.2 µs | 7.5 µs | wake |
+| supply current after settling | 6.52 µA | 5.39 µA | 8.02 µA | wake |
+| VREF at code 1000, 27 °C | 602.8 mV | 603.5 mV | 602.2 mV | tc |
+| temperature bow, 27 °C against the mid-range | 0.69 mV | 0.68 mV | 0.73 mV | tc |
+| worst VDS − VDSsat, headroom points | 72 mV at 1.57 V | | 41 mV at 1.62 V | headroom |
 
 ## 3 Pins
 
@@ -119,6 +162,15 @@ The blocks follow the plan, with these differences in the netlists.
 
 The trim search aims at 600 mV plus half the typical temperature bow, which
 the tc bench gives as 0.69 mV at tt (schematic).
+
+Some figures sit inside the limits with less room than the plan's budgets
+ask for, and the corner and mismatch work of the next step must widen them.
+The error amplifier draws about 2.0 µA at tt against a budget of 1.4 µA, and
+its offset is about 1.4 mV σ (a scratch mismatch run of 20 seeds) against a
+target of 0.55 mV, so VREF before trim spreads by about 3% σ and a few of the
+30 samples need a code at either end of the trim range. The first wake at
+ss_cold takes 17.2 µs to reach its 1% band, against 20 µs in the budget.
+SETTLE_CYCLES stays at the first-cut 30.
 
 Design failures met so far are described, each with its cause and fix, in
 doc/failures/. The design review findings and the runs that cover them are in
