@@ -6,6 +6,9 @@
 
 from pathlib import Path
 
+import netlist_writer as writer
+from netlist_writer import ruled
+
 #------------------------------------------------------------------------------
 # Unit counts
 #------------------------------------------------------------------------------
@@ -31,20 +34,9 @@ CAP    = "sky130_fd_pr__cap_mim_m3_1"
 OUTPUT = Path(__file__).resolve().parent / "bandgap_core.spice"
 
 
-def junctions(width):
-    area = 0.29 * width
-    perimeter = 2 * (width + 0.29)
-    return f"ad={area:.3g} as={area:.3g} pd={perimeter:.4g} ps={perimeter:.4g}"
-
-
-def ruled(title):
-    rule = "*" + "-" * 78
-    return [rule, f"* {title}", rule]
-
-
 def mos(name, drain, gate, source, body, model, width, length, reason):
-    device = f"{name:<8} {drain:<5} {gate:<5} {source:<5} {body:<5} {model} w={width:<4g} l={length:<4g} {junctions(width)}"
-    return f"{device:<108} $ {reason}"
+    return writer.mos(name, drain, gate, source, body, model, width, length, reason,
+                      columns=(8, 5, 5, 5, 5), width_column=4, line_width=108)
 
 
 def string(prefix, top, bottom, count, reason):

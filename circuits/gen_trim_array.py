@@ -6,6 +6,9 @@
 
 from pathlib import Path
 
+import netlist_writer as writer
+from netlist_writer import ruled
+
 #------------------------------------------------------------------------------
 # Unit counts
 #------------------------------------------------------------------------------
@@ -32,20 +35,9 @@ PFET   = "sky130_fd_pr__pfet_01v8"
 OUTPUT = Path(__file__).resolve().parent / "trim_array.spice"
 
 
-def junctions(width):
-    area = 0.29 * width
-    perimeter = 2 * (width + 0.29)
-    return f"ad={area:.3g} as={area:.3g} pd={perimeter:.4g} ps={perimeter:.4g}"
-
-
-def ruled(title):
-    rule = "*" + "-" * 78
-    return [rule, f"* {title}", rule]
-
-
 def mos(name, drain, gate, source, body, model, width, length, reason):
-    device = f"{name:<9} {drain:<6} {gate:<7} {source:<6} {body:<4} {model} w={width:<3g} l={length:<4g} {junctions(width)}"
-    return f"{device:<104} $ {reason}"
+    return writer.mos(name, drain, gate, source, body, model, width, length, reason,
+                      columns=(9, 6, 7, 6, 4), width_column=3, line_width=104)
 
 
 def resistor(name, top, bottom):
