@@ -46,7 +46,7 @@ the pending list of the sign-off configuration.
        The wake run with 30 mismatch samples at ss_cold is a later make
        target and stands in the pending list.
    * - DR3
-     - Starting values from the paper's device give about 148 ppm/°C and
+     - Starting values from the low-power reverse bandgap design paper's device give about 148 ppm/°C and
        590 mV at code 1000 with the kit's pnp.
      - serious
      - Unit counts restarted from the kit's pnp model and fixed by a

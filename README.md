@@ -7,8 +7,8 @@ logic and feeds the reference buffer of the column converters from a 1.62 to
 powers the macro down between frames, and a SystemVerilog wake-up sequencer
 raises READY once VREF has settled after EN rises.
 
-The core follows Figure 1b of the low-power reverse bandgap design guidelines
-paper. Two cascoded PMOS mirror outputs feed a single pnp (Q2) and a resistor
+The core follows Figure 1b of the low-power reverse bandgap design paper
+(Section 2). Two cascoded PMOS mirror outputs feed a single pnp (Q2) and a resistor
 R1 over eight pnps (Q1), each node loaded by R2a + R2b to ground. The error
 amplifier senses the R2a/R2b taps, which pull its input common mode down to
 about 0.6·VEB, so a PMOS-input symmetrical OTA in subthreshold keeps its tail
