@@ -125,13 +125,10 @@ def short_name(path):
 #------------------------------------------------------------------------------
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        cells = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"headroom: {missing} is not set; run through the sign-off command", file=sys.stderr)
+    inputs = netlist.command_inputs("headroom")
+    if inputs is None:
         return 2
+    folder, header, cells = inputs
 
     try:
         text = Path(cells).read_text() + "\n" + TOP.read_text()

@@ -3,7 +3,10 @@
 # SPICE hierarchy walk to the kit's transistors
 #==============================================================================
 
+import os
 import re
+import sys
+from pathlib import Path
 
 
 class NetlistError(ValueError):
@@ -131,3 +134,15 @@ def stacked(devices):
             if other != path and other_model == model and other_gate == gate and other_source == drain:
                 inner.add(path)
     return inner
+
+
+def command_inputs(bench):
+    """Run folder, model header and cell netlist of a sign-off command bench.
+
+    Returns None, after saying which variable is missing, outside a sign-off run.
+    """
+    try:
+        return Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"{bench}: {missing} is not set; run through the sign-off command", file=sys.stderr)
+        return None

@@ -4,13 +4,13 @@
 # Trim bench: code search and VREF over temperature, supply
 #==============================================================================
 
-import os
 import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import trim_search as search
+from netlist import command_inputs
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "teal_anchor.spice"
@@ -184,13 +184,10 @@ def measure(folder, header, netlist, top=TOP):
 
 
 def main():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"trim: {missing} is not set; run through the sign-off command", file=sys.stderr)
+    inputs = command_inputs("trim")
+    if inputs is None:
         return 2
+    folder, header, netlist = inputs
 
     try:
         figures = measure(folder, header, netlist)

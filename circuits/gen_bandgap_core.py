@@ -7,7 +7,7 @@
 from pathlib import Path
 
 import netlist_writer as writer
-from netlist_writer import ruled
+from netlist_writer import MIM, NFET, PFET, PFET_LVT, PNP, ruled
 
 #------------------------------------------------------------------------------
 # Unit counts
@@ -25,13 +25,10 @@ R2B_UNITS   = 27
 CC_PLATES = 4          # parallel mim plates, 25 x 25 um each
 WIRE_FF   = {"VX": 20, "Y": 20, "VG": 40, "INP": 10, "INN": 10}
 
-UNIT   = "sky130_fd_pr__res_high_po w=1.41 l=88"
-PFET   = "sky130_fd_pr__pfet_01v8_lvt"
-PLOGIC = "sky130_fd_pr__pfet_01v8"
-NFET   = "sky130_fd_pr__nfet_01v8"
-PNP    = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
-CAP    = "sky130_fd_pr__cap_mim_m3_1"
 OUTPUT = Path(__file__).resolve().parent / "bandgap_core.spice"
+
+
+RESISTOR_COLUMNS = (10, 8)
 
 
 def mos(name, drain, gate, source, body, model, width, length, reason):
@@ -40,11 +37,7 @@ def mos(name, drain, gate, source, body, model, width, length, reason):
 
 
 def string(prefix, top, bottom, count, reason):
-    lines = [f"* {reason}"]
-    nodes = [top] + [f"{prefix}_{index}" for index in range(1, count)] + [bottom]
-    for index in range(count):
-        lines.append(f"{'x' + prefix + '_' + str(index + 1):<10} {nodes[index]:<8} {nodes[index + 1]:<8} VSS {UNIT}")
-    return lines
+    return [f"* {reason}"] + writer.chain(prefix, top, bottom, count, RESISTOR_COLUMNS)
 
 
 #------------------------------------------------------------------------------
@@ -60,9 +53,9 @@ def netlist():
     lines += ruled("Current mirror")
     for branch, target in (("1", "VX"), ("2", "Y"), ("3", "IOUT")):
         for finger in range(1, 5):
-            lines.append(mos(f"xm{branch}_{finger}", f"d{branch}", "VG", "VDD", "VDD", PFET, 5, 8,
+            lines.append(mos(f"xm{branch}_{finger}", f"d{branch}", "VG", "VDD", "VDD", PFET_LVT, 5, 8,
                              "L=8 for mirror match"))
-        lines.append(mos(f"xm{branch}c", target, "VC", f"d{branch}", "VDD", PFET, 5, 2,
+        lines.append(mos(f"xm{branch}c", target, "VC", f"d{branch}", "VDD", PFET_LVT, 5, 2,
                          "short L keeps VGS low for headroom"))
         lines.append("")
 
@@ -85,7 +78,7 @@ def netlist():
         lines += string("r1", "Y", "r1_f", R1_UNITS, reason)
         lines.append(f"* fraction of a unit, {R1_PARALLEL} units in parallel")
         for index in range(R1_PARALLEL):
-            lines.append(f"{'xr1f_' + str(index + 1):<10} {'r1_f':<8} {'Y1':<8} VSS {UNIT}")
+            lines.append(writer.resistor(f"xr1f_{index + 1}", "r1_f", "Y1", RESISTOR_COLUMNS))
     else:
         lines += string("r1", "Y", "Y1", R1_UNITS, reason)
     lines.append("")
@@ -99,17 +92,17 @@ def netlist():
 
     lines += ruled("Compensation")
     for plate in range(1, CC_PLATES + 1):
-        lines.append(f"{'xcc' + str(plate):<8} VG    VDD   {CAP} w=25 l=25{'':<22} $ 1.25 pF plate, bottom plate on quiet VDD")
+        lines.append(f"{'xcc' + str(plate):<8} VG    VDD   {MIM} w=25 l=25{'':<22} $ 1.25 pF plate, bottom plate on quiet VDD")
     lines.append("")
 
     lines += ruled("Power-down")
     lines.append("* The PMOS clamp needs a low gate while EN is low, so ENB is inverted")
     lines.append("* once more and the EN pin sees only one small gate.")
     lines.append(mos("xmenbn", "ENB", "EN", "VSS", "VSS", NFET, 1, 0.15, "minimum inverter"))
-    lines.append(mos("xmenbp", "ENB", "EN", "VDD", "VDD", PLOGIC, 1, 0.15, "minimum inverter"))
+    lines.append(mos("xmenbp", "ENB", "EN", "VDD", "VDD", PFET, 1, 0.15, "minimum inverter"))
     lines.append(mos("xmenn", "ENBUF", "ENB", "VSS", "VSS", NFET, 1, 0.15, "restores EN with a sharp edge"))
-    lines.append(mos("xmenp", "ENBUF", "ENB", "VDD", "VDD", PLOGIC, 1, 0.15, "restores EN with a sharp edge"))
-    lines.append(mos("xmclamp", "VG", "ENBUF", "VDD", "VDD", PLOGIC, 2, 1,
+    lines.append(mos("xmenp", "ENBUF", "ENB", "VDD", "VDD", PFET, 1, 0.15, "restores EN with a sharp edge"))
+    lines.append(mos("xmclamp", "VG", "ENBUF", "VDD", "VDD", PFET, 2, 1,
                      "L=1 keeps hot leakage into VG near 1 pA"))
     lines.append("")
 

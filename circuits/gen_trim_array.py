@@ -7,7 +7,7 @@
 from pathlib import Path
 
 import netlist_writer as writer
-from netlist_writer import ruled
+from netlist_writer import NFET, PFET, ruled
 
 #------------------------------------------------------------------------------
 # Unit counts
@@ -29,10 +29,10 @@ SEGMENTS = [
 
 SWITCH_W = 8           # um, about 80 ohm on, equal in every path
 
-UNIT   = "sky130_fd_pr__res_high_po w=1.41 l=88"
-NFET   = "sky130_fd_pr__nfet_01v8"
-PFET   = "sky130_fd_pr__pfet_01v8"
 OUTPUT = Path(__file__).resolve().parent / "trim_array.spice"
+
+
+RESISTOR_COLUMNS = (12, 9)
 
 
 def mos(name, drain, gate, source, body, model, width, length, reason):
@@ -41,12 +41,11 @@ def mos(name, drain, gate, source, body, model, width, length, reason):
 
 
 def resistor(name, top, bottom):
-    return f"{name:<12} {top:<9} {bottom:<9} VSS {UNIT}"
+    return writer.resistor(name, top, bottom, RESISTOR_COLUMNS)
 
 
 def series(prefix, top, bottom, count):
-    nodes = [top] + [f"{prefix}_{index}" for index in range(1, count)] + [bottom]
-    return [resistor(f"x{prefix}_{index + 1}", nodes[index], nodes[index + 1]) for index in range(count)]
+    return writer.chain(prefix, top, bottom, count, RESISTOR_COLUMNS)
 
 
 #------------------------------------------------------------------------------

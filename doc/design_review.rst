@@ -15,7 +15,9 @@ specification and the plan, and that reported only faults shown with a
 failing case. A second reading of the plan later added DR8 and DR9. Table 1
 lists every finding with its fix and the test or run that covers it. Where
 the covering run is not built yet, the entry says so and the item stands in
-the pending list of the sign-off configuration.
+the pending list of the sign-off configuration. The figures of the failing
+cases are the review's own estimates, worked by calculation against the
+kit's device models with no simulation.
 
 .. list-table:: Table 1. Findings, fixes and covering runs
    :header-rows: 1

@@ -8,7 +8,7 @@ Start-up pull-down overshoot and release
 ========================================
 
 Cause. With only the VX comparator deciding, the pull-down took VG 80 to
-140 mV past its final value, because node X must charge before VX shows
+140 mV past its final value (scratch wake transients of the schematic), because node X must charge before VX shows
 the pnp conducting and the release came late. Fed only from VBP, the pull
 also reached hundreds of µA while cascode_bias's own start-up briefly
 pulled VBP to about 0.1 V. After release the pull gate decayed only through

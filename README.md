@@ -161,15 +161,18 @@ The blocks follow the plan, with these differences in the netlists.
 | R1 | 4 units | 4.25 units (4 in series and 4 in parallel) | flattest box TC with the kit's pnp |
 
 The trim search aims at 600 mV plus half the typical temperature bow, which
-the tc bench gives as 0.69 mV at tt (schematic).
+the tc bench gives as 0.69 mV at tt (schematic). The trim search reads it as
+TYPICAL_BOW_MV = 0.7 in benches/trim.py.
 
 Some figures sit inside the limits with less room than the plan's budgets
 ask for, and the corner and mismatch work of the next step must widen them.
 The error amplifier draws about 2.0 µA at tt against a budget of 1.4 µA, and
-its offset is about 1.4 mV σ (a scratch mismatch run of 20 seeds) against a
+its offset is about 1.4 mV σ (a scratch mismatch run of 20 seeds on the
+schematic) against a
 target of 0.55 mV, so VREF before trim spreads by about 3% σ and a few of the
 30 samples need a code at either end of the trim range. The first wake at
-ss_cold takes 17.2 µs to reach its 1% band, against 20 µs in the budget.
+ss_cold takes 17.2 µs to reach its 1% band (wake bench, schematic), against
+20 µs in the budget.
 SETTLE_CYCLES stays at the first-cut 30.
 
 Design failures met so far are described, each with its cause and fix, in
