@@ -8,9 +8,9 @@ Temperature sweep held in the zero-current state
 ================================================
 
 Cause. At low current both sides of the core balance with the pnps off, so
-the core has a second DC solution with no current. With a fixed-bias stand-
-in amplifier, in a scratch sweep of the schematic, the ss_cold sweep stayed
-there from −40 to 15 °C. A ``.nodeset`` written on a subcircuit port name
+the core has a second DC solution with no current. With a fixed-bias
+stand-in amplifier, in a scratch sweep of the schematic, the ss_cold sweep
+stayed there from −40 to 15 °C. A ``.nodeset`` written on a subcircuit port name
 was dropped with only a warning, so it did not help.
 
 Fix. The tc bench sets nodes on the inner nets (``v(xdut.NET)``) near the
