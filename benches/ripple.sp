@@ -1,10 +1,12 @@
 ripple bench
 *==============================================================================
 * ripple.sp
-* VREF deviation under 1 MHz square supply ripple
+* VREF deviation under square supply ripple
 *==============================================================================
 
 .include ../circuits/teal_anchor.spice
+
+.param period = 1u
 
 *------------------------------------------------------------------------------
 * Supply with switching-logic ripple
@@ -15,7 +17,7 @@ ripple bench
 * the quiet VREF from 50 to 60 us.
 vsupply  vdd_source vdd_step dc {vdd}
 vstep    vdd_step   vdd_ripple pulse(0 -0.05 60u 1n 1n 1 2)
-vripple  vdd_ripple 0     pulse(0 0.1 60u 1n 1n 499n 1u)
+vripple  vdd_ripple 0     pulse(0 0.1 60u 1n 1n {period/2 - 1n} {period})
 rsupply  vdd_source vdd   1
 
 *------------------------------------------------------------------------------

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "teal_anchor.spice"
 
 NOMINAL_MV = 600.0
+NOMINAL_CODE = 0b1000
 
 # The code is chosen at 27 C and 1.8 V, where VREF sits near the top of its
 # temperature bow. Aiming half the typical bow above 600 mV centres the bow
@@ -177,6 +178,7 @@ def measure(folder, header, netlist, top=TOP):
         "range_pct": search.range_pct(codes_mv),
         "trim_code": chosen,
         "vref_trim_mv": codes_mv[chosen],
+        "vref_nominal_pct": 100 * codes_mv[NOMINAL_CODE] / NOMINAL_MV,
         "vref_min_mv": min(swept_mv),
         "vref_max_mv": max(swept_mv),
         "vref_error_pct": search.worst_error_pct(swept_mv, NOMINAL_MV),
@@ -196,7 +198,8 @@ def main():
         return 1
 
     print("codes in mV: " + " ".join(f"{value:.3f}" for value in figures["codes_mv"]))
-    for name in ("step_pct", "range_pct", "vref_error_pct", "vref_trim_mv", "vref_min_mv", "vref_max_mv"):
+    for name in ("step_pct", "range_pct", "vref_error_pct", "vref_nominal_pct", "vref_trim_mv",
+                 "vref_min_mv", "vref_max_mv"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"trim_code = {figures['trim_code']}")
     return 0
