@@ -9,7 +9,7 @@ BUILD    := build
 VVP      := $(BUILD)/rtl/wake_sequencer.vvp
 PYTHON   ?= python3
 
-.PHONY: all rtl test signoff check wake headroom clean
+.PHONY: all rtl test signoff check wake headroom trim200 crossings wake-mismatch clean
 
 all: rtl
 
@@ -55,6 +55,32 @@ headroom: rtl
 	cp $(HEADROOM_RUNS)/ss_cold_vdd_1.57/command.log $(BUILD)/headroom/ss_cold_1v57.txt
 	$(SIM) headroom --corner ff_hot --at vdd=1.62
 	cp $(HEADROOM_RUNS)/ff_hot_vdd_1.62/command.log $(BUILD)/headroom/ff_hot_1v62.txt
+
+#------------------------------------------------------------------------------
+# Recorded runs, too long for the sign-off run
+#------------------------------------------------------------------------------
+
+RECORDED := benches/recorded.toml
+JOBS     ?= 8
+CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_lowrc_cold,ff_highrc_hot
+
+# Trim bench on 200 mismatch samples at tt. The summary runs whatever the
+# rows gave, so a miss is recorded too.
+trim200: rtl
+	signoff sim $(CONFIG) trim --corner tt --samples 200 -j $(JOBS) --out $(BUILD)/trim200; \
+	$(PYTHON) benches/trim_record.py $(BUILD)/trim200/spec/trim
+
+# Each block's shortest bench at the crossings of the supply, temperature,
+# process and passive ranges
+crossings: rtl
+	signoff sim $(RECORDED) tc loop psr ripple wake power_on trim --corner $(CROSSINGS) \
+	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings
+	cat $(BUILD)/crossings/spec/table.md
+
+# Wake bench on 30 mismatch samples at ss_cold
+wake-mismatch: rtl
+	signoff sim $(RECORDED) wake --corner ss_cold --samples 30 -j $(JOBS) --out $(BUILD)/wake_mismatch
+	cat $(BUILD)/wake_mismatch/spec/table.md
 
 clean:
 	rm -rf $(BUILD)

@@ -101,3 +101,124 @@ kit's device models with no simulation.
        READY's rising edge. SETTLE_CYCLES must cover power-on settling.
      - power_on bench, row power_on_ready_accuracy of the project's own
        configuration (within 1% of the final VREF, both ramps).
+
+2 Review of the changed plan
+----------------------------
+
+After the first cut the plan was changed in its accuracy, headroom, wake-up,
+mode, verification and layout sections, and one fresh pass given only the
+specification and the changed plan hunted faults in the changes by reading
+and calculation. Table 2 lists its findings.
+
+.. list-table:: Table 2. Findings on the changed plan
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR10
+     - Amplifier loads lengthened into strong inversion raise their
+       gate-source voltage by 0.1 to 0.2 V and leave the input pair 0.01 V
+       to −0.08 V from triode at ff_hot and 1.62 V.
+     - serious
+     - The NMOS loads and copies get their matching from area in weak or
+       moderate inversion. A higher tap ratio may buy headroom where the
+       tail keeps its margin at ss_cold.
+     - ``make headroom`` (the pair's margin at ff_hot with 1.62 V and at
+       the crossings, at least 50 mV) and psr_dc at every corner.
+   * - DR11
+     - Mirrors of 640 µm² put 10.6 pF or more on VG, so 1.4 µA in the
+       amplifier gives a loop near 78 kHz, while the wake-up budget still
+       assumed 250 µm² mirrors.
+     - serious
+     - One mirror area throughout, the amplifier may take up to 3 µA, and
+       the unity-gain target is at least 100 kHz at 60°.
+     - loop bench (phase margin and unity-gain frequency at every corner),
+       ready_time, the wake bench's settling time, and vref_spread.
+   * - DR12
+     - An input pair sized for a 0.5 mV offset loads the taps with 1 to
+       2 pF, and no split of 1.4 to 10 µA reached 170 kHz at 60°.
+     - serious
+     - The amplifier's target is 0.65 mV σ and the loop's 100 kHz, and the
+       loop is re-sized with the larger devices.
+     - loop bench at every corner, vref_spread (σ at most 1.5% over 30
+       samples at every corner) and ``make trim200``.
+   * - DR13
+     - A start-up limit fed from the self-biased generator carries a PTAT
+       current, so it allows about 715 mV at 85 °C and falls under the
+       release point at −40 °C with high resistors.
+     - serious
+     - Any limit must lie between the release current and 1.1 times the
+       final current at every corner and crossing with its own mismatch,
+       or the start-up injects only a small current and the amplifier
+       finishes the rise.
+     - vref_peak at every corner, ``make crossings`` and
+       ``make wake-mismatch`` (30 samples at ss_cold).
+   * - DR14
+     - With only the leaf blocks extracted, VG, the taps, VX, VC and VREF
+       between the blocks carried no capacitance in any row, and 10 to
+       16 fF more on VG raises the 100 kHz ripple by 5% to 10%.
+     - serious
+     - The models configuration lists the drawn top cell alone, so every
+       row simulates the flat extraction of the whole macro.
+     - every row of the models configuration on the extracted top cell,
+       and DRC and LVS of the top in the drawn macro's configuration.
+
+3 Review of the first cut
+-------------------------
+
+The first cut was measured at its review with decks of the review's own,
+on the schematic. Table 3 lists what it found and what now covers each
+finding.
+
+.. list-table:: Table 3. Findings on the first cut
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR15
+     - VREF at code 1000 spreads by 2.92% σ over 200 samples at tt. Eleven
+       samples needed a code beyond the trim range and five stayed outside
+       ±1.5% after trim (worst 2.86%), while the 30 samples of the trim
+       row all passed.
+     - fatal
+     - FIX_DR15
+     - vref_spread (σ of the code-1000 VREF over 30 samples, at most 1.5%
+       at every corner) and ``make trim200``, recorded in the recorded
+       runs.
+   * - DR16
+     - On every wake VREF rose to 1.5 to 1.9 V and stayed above 606 mV for
+       6 to 12 µs, because the start-up pulled VG to 0 V.
+     - serious
+     - FIX_DR16
+     - vref_peak (every wake of the wake bench, now six with a 20 ns EN
+       glitch) and vref_peak_power_on, at most 660 mV at every corner.
+   * - DR17
+     - The amplifier's PMOS output cascodes kept 11 mV of VDS − VDSsat at
+       ff with high resistors and capacitors, 85 °C and 1.98 V.
+     - serious
+     - FIX_DR17
+     - ``make headroom`` at the headroom points and the crossings, every
+       judged device at least 50 mV.
+   * - DR18
+     - A 100 mV square at 100 kHz with 1 ns edges moved VREF by 0.998% at
+       ss_cold, because VG follows VDD through CC only about 98% and the
+       loop needs 1 to 2 µs to correct each edge.
+     - serious
+     - FIX_DR18
+     - ripple_100k, at most 1% at every corner.
+   * - DR19
+     - The power-down current was 57 nA at ff_hot, 52 nA of it through the
+       minimum-length PMOS of the core's enable inverter.
+     - minor
+     - The core's enable inverter and buffer use the long gates of the
+       other blocks (pfet L = 1 µm, nfet L = 0.5 µm, W = 0.42 µm).
+     - idd_off, taken from the wake transient, at most 20 nA at every
+       corner.
