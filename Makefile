@@ -56,5 +56,20 @@ headroom: rtl
 	$(SIM) headroom --corner ff_hot --at vdd=1.62
 	cp $(HEADROOM_RUNS)/ff_hot_vdd_1.62/command.log $(BUILD)/headroom/ff_hot_1v62.txt
 
+#------------------------------------------------------------------------------
+# Layout
+#------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := $(BUILD)/layout
+
+.PHONY: layout
+
+# Generated device cells of earlier parameters stay behind otherwise
+layout:
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/teal_anchor.tcl < /dev/null
+
 clean:
 	rm -rf $(BUILD)

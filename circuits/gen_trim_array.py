@@ -52,10 +52,6 @@ def series(prefix, top, bottom, count):
 # Netlist
 #------------------------------------------------------------------------------
 
-# VREF runs from the M3 cascode to the top of the string, about 150 um
-VREF_WIRE_FF = 30
-
-
 def netlist():
     rule = "*" + "=" * 78
     lines = [rule, "* trim_array.spice", "* Output resistor R3 with 4-bit binary trim", rule,
@@ -102,10 +98,6 @@ def netlist():
         lines.append(mos(f"xmoffp{bit}", f"off{bit}", f"TRIM{bit}", "VDD", "VDD", PFET, 1, 0.5, "long for low leakage"))
         lines.append(mos(f"xmonn{bit}", f"on{bit}", f"off{bit}", "VSS", "VSS", NFET, 1, 0.5, "long for low leakage"))
         lines.append(mos(f"xmonp{bit}", f"on{bit}", f"off{bit}", "VDD", "VDD", PFET, 1, 0.5, "long for low leakage"))
-    lines.append("")
-
-    lines += ruled("Estimated wire load, removed once drawn")
-    lines.append(f"cwvref   VREF  VSS   {VREF_WIRE_FF}f")
     lines.append("")
 
     lines.append(".ends trim_array")
