@@ -66,11 +66,15 @@ proc cell {name} {
 # Kit devices
 #------------------------------------------------------------------------------
 
-# One generated cell for each set of parameters
+# One generated cell for each set of parameters. The generators work in
+# Magic's default units and draw broken cells in microns.
 proc device {kind args} {
     set key [list $kind {*}$args]
     if {![dict exists $::made $key]} {
+        set saved [units]
+        units default
         set name [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args]
+        units {*}$saved
         dict set ::made $key $name
         lappend ::written $name
     }
@@ -133,14 +137,91 @@ proc tracks {name} {
     }
 }
 
+#------------------------------------------------------------------------------
+# Resistor arrays
+#------------------------------------------------------------------------------
+
+# The kit's res_high_po units side by side in one guard ring, made before
+# the cell that holds them is opened
+proc resistor_units {units} {
+    return [device res_high_po_1p41 w 1.41 l 88 nx $units viagl 100 viagr 100]
+}
+
+# Units placed centred on x y. Sets the head x of every unit, the head
+# centres on both edges and the half width to the ring's centre line.
+proc resistor_array {device units x y} {
+    global unit head ring links
+    set pitch 1.89
+    place $device xr $x $y
+    array unset unit
+    for {set index 0} {$index < $units} {incr index} {
+        set unit($index) [expr {$x + ($index - ($units - 1) / 2.0) * $pitch}]
+    }
+    set head(top)     [expr {$y + 45.0}]
+    set head(bottom)  [expr {$y - 45.0}]
+    set ring          [expr {($units - 1) / 2.0 * $pitch + 1.27}]
+    set links(top)    {}
+    set links(bottom) {}
+
+    # Dummies at both ends to the ring
+    foreach sign {-1 1} index [list 0 [expr {$units - 1}]] {
+        foreach edge {top bottom} {
+            rect metal1 [expr {$x + $sign * $ring}] [expr {$head($edge) - 1.0}] \
+                        $unit($index) [expr {$head($edge) + 1.0}]
+        }
+    }
+}
+
+# Heads first to last in one metal1 strap
+proc strap {edge first last} {
+    global unit head
+    rect metal1 [expr {$unit($first) - 0.655}] [expr {$head($edge) - 1.0}] \
+                [expr {$unit($last) + 0.655}]  [expr {$head($edge) + 1.0}]
+}
+
+# Heads first and last joined in metal2 over the heads between, at the
+# first level over the heads that no other such link takes there
+proc jump {edge first last} {
+    global unit head links
+    set low  [expr {$unit($first) - 0.7}]
+    set high [expr {$unit($last) + 0.7}]
+    foreach level {0.0 0.7 -0.7} {
+        set free 1
+        foreach {a b taken} $links($edge) {
+            if {$taken == $level && $low < $b && $a < $high} {set free 0}
+        }
+        if {$free} {
+            set y [expr {$head($edge) + $level}]
+            lappend links($edge) $low $high $level
+            via $unit($first) $y
+            via $unit($last)  $y
+            wire metal2 [expr {$unit($first) - 0.16}] $y [expr {$unit($last) + 0.16}] $y
+            return
+        }
+    }
+    error "no free level for the $edge link from unit $first to $last"
+}
+
+proc link {edge first last} {
+    if {$last - $first == 1} {strap $edge $first $last} else {jump $edge $first $last}
+}
+
+# Metal1 from a head out past the ring; returns the end
+proc lead {edge index length} {
+    global unit head
+    set end [expr {$head($edge) + ($edge eq "top" ? $length : -$length)}]
+    wire metal1 $unit($index) $head($edge) $unit($index) $end
+    return $end
+}
+
 #==============================================================================
 # trim_array
 #==============================================================================
 
 proc trim_array {} {
+    global unit head ring
     set units  54
-    set pitch  1.89
-    set unit   [device res_high_po_1p41 w 1.41 l 88 nx $units viagl 100 viagr 100]
+    set array  [resistor_units $units]
     set switch [device nfet_01v8 w 8 l 0.15 topc 0 botc 1 viagl 100]
     set ndec   [device nfet_01v8 w 1 l 0.5 topc 0 botc 1 viagl 100]
     set pdec   [device pfet_01v8 w 1 l 0.5 topc 0 botc 1 viagl 100]
@@ -165,13 +246,7 @@ proc trim_array {} {
     # Units 0 and 53 are dummies. 1 to 20 are the base string from VREF,
     # 21 to 25 its fraction, then bit 3 (three strings of four), bit 2
     # (three strings of two), bit 1 and bit 0.
-    place $unit xr $array_x $array_y
-    for {set index 0} {$index < $units} {incr index} {
-        set x($index) [expr {$array_x + ($index - ($units - 1) / 2.0) * $pitch}]
-    }
-    set top    [expr {$array_y + 45.0}]
-    set bottom [expr {$array_y - 45.0}]
-    set ring   [expr {($units - 1) / 2.0 * $pitch + 1.27}]
+    resistor_array $array $units $array_x $array_y
 
     # Heads joined along the top and the bottom, as first and last unit
     set top_links {2 3  4 5  6 7  8 9  10 11  12 13  14 15  16 17  18 19  20 25
@@ -179,38 +254,27 @@ proc trim_array {} {
                    38 39  40 41  42 43  44 46  47 52}
     set bottom_links {1 2  3 4  5 6  7 8  9 10  11 12  13 14  15 16  17 18  19 20  21 25
                       27 28  29 30  31 32  33 34  35 36  39 40  41 42  44 46  47 52}
-    foreach {first last} $top_links {
-        rect metal1 [expr {$x($first) - 0.655}] [expr {$top - 1.0}] [expr {$x($last) + 0.655}] [expr {$top + 1.0}]
-    }
-    foreach {first last} $bottom_links {
-        rect metal1 [expr {$x($first) - 0.655}] [expr {$bottom - 1.0}] [expr {$x($last) + 0.655}] [expr {$bottom + 1.0}]
-    }
-
-    # Dummies to the guard ring on both sides
-    foreach side {-1 1} index {0 53} {
-        set edge [expr {$array_x + $side * $ring}]
-        rect metal1 $edge [expr {$top - 1.0}] $x($index) [expr {$top + 1.0}]
-        rect metal1 $edge [expr {$bottom - 1.0}] $x($index) [expr {$bottom + 1.0}]
-    }
+    foreach {first last} $top_links    {strap top    $first $last}
+    foreach {first last} $bottom_links {strap bottom $first $last}
 
     # Bottom heads down to the string channel
     foreach {index net} {23 base  49 base  45 bit0  38 bit1  41 bit1  39 seg2  43 seg2
                          26 bit2  33 bit2  29 seg3  37 seg3} {
-        tap string $net $x($index) $bottom
+        tap string $net $unit($index) $head(bottom)
     }
 
     # Bit 1 and bit 0 end at the top: over the array in metal2, down its right side
     foreach {index net offset right} {45 seg1 -0.6 1.95  50 seg0 0.4 2.65} {
-        set y [expr {$top + $offset}]
+        set y [expr {$head(top) + $offset}]
         set edge [expr {$array_x + $ring + $right}]
-        via $x($index) $y
-        wire metal2 [expr {$x($index) - 0.16}] $y [expr {$edge + 0.16}] $y
+        via $unit($index) $y
+        wire metal2 [expr {$unit($index) - 0.16}] $y [expr {$edge + 0.16}] $y
         via $edge $y
         tap string $net $edge $y
     }
 
     # Guard ring to VSS
-    tap string VSS [expr {$array_x - $ring}] $bottom
+    tap string VSS [expr {$array_x - $ring}] $head(bottom)
 
     #--------------------------------------------------------------------------
     # Switches
@@ -280,11 +344,182 @@ proc trim_array {} {
 
     pin VDD   metal2 $edge $::track(decode,VDD) 1
     pin VSS   metal2 $edge $::track(decode,VSS) 2
-    rect metal1 [expr {$x(1) - 0.655}] [expr {$top - 1.0}] [expr {$x(1) + 0.655}] [expr {$top + 1.0}]
-    pin VREF  metal1 $x(1) $top                  3
+    strap top 1 1
+    pin VREF  metal1 $unit(1) $head(top)         3
     for {set bit 0} {$bit < 4} {incr bit} {
         pin TRIM$bit metal2 $edge $::track(gates,TRIM$bit) [expr {4 + $bit}]
     }
+}
+
+#==============================================================================
+# bandgap_pnp, a subcell of bandgap_core
+#==============================================================================
+
+proc bandgap_pnp {} {
+    set pnp    sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
+    set pitch  6.44
+    set centre [expr {$pitch + 3.35}]
+    set ring   22.4
+    cell bandgap_pnp
+
+    # The kit's own pitch, at which neighbours share their collector rings.
+    # Q2 is the centre, Q1 the eight around it.
+    for {set row 0} {$row < 3} {incr row} {
+        for {set column 0} {$column < 3} {incr column} {
+            set x [expr {$column * $pitch}]
+            set y [expr {$row * $pitch}]
+            getcell $pnp child 0 0 parent [grid $x] [grid $y]
+            identify xq[expr {$row + 1}][expr {$column + 1}]
+
+            # Base ring to collector ring, both at VSS
+            rect locali [expr {$x + 0.4}] [expr {$y + 3.1}] [expr {$x + 1.1}] [expr {$y + 3.6}]
+            set emitter($row,$column) [list [expr {$x + 3.35}] [expr {$y + 3.35}]]
+        }
+    }
+
+    # One guard ring around the array, tied to the collector rings. The
+    # kit's ring procedure measures its contacts in internal units.
+    box values [grid $centre] [grid $centre] [grid $centre] [grid $centre]
+    units internal
+    sky130::guard_ring $ring $ring [dict merge $sky130::ruleset {
+        plus_diff_type psd plus_contact_type psc sub_type psub guard_sub_surround 0
+        viagl 80 viagr 80 viagt 80 viagb 80}]
+    units microns
+    set inner [expr {$centre - $ring / 2.0}]
+    set outer [expr {$centre + $ring / 2.0}]
+
+    # The procedure also fills the ring with substrate, which must not
+    # overlap the pnp base wells
+    set edge [grid [expr {$inner + 0.5}]]
+    set far  [grid [expr {$outer - 0.5}]]
+    box values $edge $edge $far $far
+    erase psub
+    foreach along {3.0 16.6} {
+        rect locali $inner $along 0.4 [expr {$along + 0.5}]
+        rect locali [expr {2 * $pitch + 6.3}] $along $outer [expr {$along + 0.5}]
+    }
+
+    # Q1 emitters on a metal2 ring, out to the bottom
+    foreach {row column} {0 0  0 1  0 2  1 0  1 2  2 0  2 1  2 2} {
+        via {*}$emitter($row,$column)
+    }
+    set low  3.35
+    set high [expr {2 * $pitch + 3.35}]
+    wire metal2 $low  $low  $high $low
+    wire metal2 $low  $high $high $high
+    wire metal2 $low  [expr {$inner - 1.5}] $low $high
+    wire metal2 $high $low  $high $high
+
+    # Q2 emitter up between the rows, then out to the right in metal2
+    set between [expr {2 * $pitch + 0.12}]
+    set exit    [expr {3 * $pitch + 0.6}]
+    wire metal1 $centre $centre $centre $between
+    wire metal1 $centre $between $exit $between
+    via $exit $between
+    wire metal2 $exit $between [expr {$outer + 1.5}] $between
+
+    pin VX  metal2 [expr {$outer + 1.4}] $between          1
+    pin Y1  metal2 $low [expr {$inner - 1.4}]              2
+    wire metal1 $centre [expr {$inner - 1.0}] $centre $inner
+    pin VSS metal1 $centre [expr {$inner - 0.8}]          3
+}
+
+#==============================================================================
+# bandgap_resistors, a subcell of bandgap_core
+#==============================================================================
+
+proc bandgap_resistors {} {
+    global unit head ring
+
+    # Unit counts of the core generator
+    set r1_series   4
+    set r1_parallel 4
+    set r2a         17
+    set r2b         27
+
+    set side [expr {$r2a + $r2b}]
+    if {$side % 4 || $r1_series < 1 || $r1_parallel < 2 || $r1_parallel % 2} {
+        error "bandgap_resistors: R2a + R2b must come in fours and R1's parallel units in twos"
+    }
+
+    # Dummy, X and Y interleaved XYYX, R1 with its parallel units (P) around
+    # its series units (S), the mirror of the left half, dummy. Both sides and
+    # R1 then share the array's centroid.
+    set half {}
+    for {set k 0} {$k < $side} {incr k} {lappend half [string index XYYX [expr {$k % 4}]]}
+    set left  [expr {$r1_parallel / 2}]
+    set order [list D {*}$half {*}[lrepeat $left P] {*}[lrepeat $r1_series S] \
+                   {*}[lrepeat [expr {$r1_parallel - $left}] P] {*}$half D]
+    set units [llength $order]
+    set array [resistor_units $units]
+    cell bandgap_resistors
+
+    set array_x [expr {($units - 1) / 2.0 * 1.89 + 3.0}]
+    set array_y 50.0
+    resistor_array $array $units $array_x $array_y
+
+    #--------------------------------------------------------------------------
+    # R2 strings
+    #--------------------------------------------------------------------------
+
+    # Each side snakes from left to right through its units, link i (after
+    # its unit i) on the bottom for odd i and on the top for even i. The tap
+    # after R2a leaves through that link's head.
+    foreach side_name {X Y} tap {INN INP} {
+        set chain [lsearch -all $order $side_name]
+        for {set i 1} {$i < $side} {incr i} {
+            link [expr {$i % 2 ? "bottom" : "top"}] [lindex $chain [expr {$i - 1}]] [lindex $chain $i]
+        }
+        set index [lindex $chain [expr {$r2a - 1}]]
+        set pin($tap) [list $unit($index) [lead [expr {$r2a % 2 ? "bottom" : "top"}] $index 3.0]]
+        set first($side_name) [lindex $chain 0]
+    }
+
+    # Both strings end on the top of the two units before the right dummy
+    strap top [expr {$units - 3}] [expr {$units - 1}]
+
+    #--------------------------------------------------------------------------
+    # R1
+    #--------------------------------------------------------------------------
+
+    # The series units snake from Y at the top of the first. The parallel
+    # units join the far end of the string to Y1 on the near edge.
+    set series   [lsearch -all $order S]
+    set parallel [lsearch -all $order P]
+    for {set i 1} {$i < $r1_series} {incr i} {
+        strap [expr {$i % 2 ? "bottom" : "top"}] [lindex $series [expr {$i - 1}]] [lindex $series $i]
+    }
+    set far  [expr {$r1_series % 2 ? "bottom" : "top"}]
+    set near [expr {$r1_series % 2 ? "top" : "bottom"}]
+    set inner [lindex $parallel [expr {$left - 1}]]
+    strap $far  [lindex $parallel 0] $inner
+    strap $near [lindex $parallel 0] $inner
+    strap $far  [lindex $series end] [lindex $parallel end]
+    strap $near [lindex $parallel $left] [lindex $parallel end]
+    jump  $far  $inner [lindex $series end]
+    jump  $near $inner [lindex $parallel $left]
+    set pin(Y1) [list $unit([lindex $parallel 0]) [lead $near [lindex $parallel 0] 3.0]]
+
+    #--------------------------------------------------------------------------
+    # Y, VX and VSS
+    #--------------------------------------------------------------------------
+
+    set track [lead top $first(Y) 3.0]
+    lead top [lindex $series 0] 3.0
+    via $unit($first(Y)) $track
+    via $unit([lindex $series 0]) $track
+    wire metal2 [expr {$unit($first(Y)) - 0.16}] $track [expr {$unit([lindex $series 0]) + 0.16}] $track
+    set pin(VX) [list $unit($first(X)) [lead top $first(X) 4.0]]
+
+    set edge [expr {$array_x - $ring}]
+    rect metal1 [expr {$edge - 1.0}] [expr {$array_y - 0.5}] $edge [expr {$array_y + 0.5}]
+
+    pin VX  metal1 {*}$pin(VX)                        1
+    pin Y   metal2 [expr {($unit($first(Y)) + $unit([lindex $series 0])) / 2.0}] $track 2
+    pin INN metal1 {*}$pin(INN)                       3
+    pin INP metal1 {*}$pin(INP)                       4
+    pin Y1  metal1 {*}$pin(Y1)                        5
+    pin VSS metal1 [expr {$edge - 0.5}] $array_y      6
 }
 
 #==============================================================================
@@ -294,6 +529,8 @@ proc trim_array {} {
 # A failed step must fail make, which Magic's own error handling does not do
 if {[catch {
     trim_array
+    bandgap_pnp
+    bandgap_resistors
     writeall force {*}$written
 } message]} {
     puts stderr "teal_anchor.tcl: $message"
