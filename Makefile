@@ -9,7 +9,7 @@ BUILD    := build
 VVP      := $(BUILD)/rtl/wake_sequencer.vvp
 PYTHON   ?= python3
 
-.PHONY: all rtl test signoff check wake headroom trim200 crossings wake-mismatch clean
+.PHONY: all rtl layout test signoff check wake headroom trim200 crossings wake-mismatch clean
 
 all: rtl
 
@@ -30,10 +30,10 @@ $(VVP): rtl/wake_sequencer.sv
 test:
 	$(PYTHON) tests/run_tests.py
 
-signoff: rtl
+signoff: rtl layout
 	scripts/signoff_all
 
-check: rtl
+check: rtl layout
 	$(PYTHON) tests/run_tests.py
 	scripts/signoff_all
 
@@ -55,6 +55,19 @@ headroom: rtl
 	cp $(HEADROOM_RUNS)/ss_cold_vdd_1.57/command.log $(BUILD)/headroom/ss_cold_1v57.txt
 	$(SIM) headroom --corner ff_hot --at vdd=1.62
 	cp $(HEADROOM_RUNS)/ff_hot_vdd_1.62/command.log $(BUILD)/headroom/ff_hot_1v62.txt
+
+#------------------------------------------------------------------------------
+# Layout
+#------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT  := $(BUILD)/layout
+
+# Generated device cells of earlier parameters stay behind otherwise
+layout:
+	mkdir -p $(LAYOUT)
+	rm -f $(LAYOUT)/*.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/teal_anchor.tcl < /dev/null
 
 #------------------------------------------------------------------------------
 # Recorded runs, too long for the sign-off run
