@@ -29,28 +29,28 @@ cload    vref 0 1p
 
 * The core also balances with no current at all. The sweep starts at -40 C,
 * so the first point is steered onto the working state from the cold side,
-* and the branch current is printed to show that every point stayed there.
+* and the lowest VX is printed to show that the pnp conducted at every point.
 .nodeset v(xdut.vg)={vdd-0.8} v(xdut.vx)=0.75 v(xdut.xcore.y)=0.75 v(vref)=0.6
 
 .control
 set num_threads=1
-save v(vref) @m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(vref) v(xdut.vx)
 dc temp -40 85 5
 
 let vref_v    = v(vref)
-let branch_ua = abs(@m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let vx_v      = v(xdut.vx)
 meas dc vref_max    max vref_v
 meas dc vref_min    min vref_v
 meas dc vref_mean   avg vref_v
 meas dc vref_27     find vref_v at=27
-meas dc branch_min  min branch_ua
+meas dc vx_min      min vx_v
 
 let tc_ppm        = (vref_max - vref_min)/(vref_mean*125)*1e6
 let vref_27_mv    = vref_27*1e3
 let bow_mv        = (vref_27 - (vref_max + vref_min)/2)*1e3
 let vref_min_mv   = vref_min*1e3
 let vref_max_mv   = vref_max*1e3
-let branch_min_ua = branch_min
-print tc_ppm vref_27_mv bow_mv vref_min_mv vref_max_mv branch_min_ua
+let vx_min_mv     = vx_min*1e3
+print tc_ppm vref_27_mv bow_mv vref_min_mv vref_max_mv vx_min_mv
 .endc
 .end
