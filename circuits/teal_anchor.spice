@@ -3,6 +3,15 @@
 * Teal-anchor analog macro top, instances only
 *==============================================================================
 
+*------------------------------------------------------------------------------
+* Blocks
+*------------------------------------------------------------------------------
+.include cascode_bias.spice
+.include bandgap_core.spice
+.include error_amp.spice
+.include startup.spice
+.include trim_array.spice
+
 .subckt teal_anchor VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VREF
 
 *------------------------------------------------------------------------------
