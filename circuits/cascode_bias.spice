@@ -38,7 +38,7 @@ xrs1   RS     RS1    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrs2   RS1    RS2    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrs3   RS2    VSS    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
 
-* RC, VBP to VC, about 4 MOhm. RC and RP sit over an n-well at VDD, so
+* RC, VBP to VC, about 4.5 MOhm. RC and RP sit over an n-well at VDD, so
 * their body capacitance helps VBP, VC and VCP follow the supply.
 xrc1   VBP    RC1    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrc2   RC1    RC2    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
@@ -55,7 +55,9 @@ xrc12  RC11   RC12   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrc13  RC12   RC13   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrc14  RC13   RC14   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrc15  RC14   RC15   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrc16  RC15   VC     VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc16  RC15   RC16   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc17  RC16   RC17   VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrc18  RC17   VC     VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 
 * RN, VCN to VBN, about 3 MOhm
 xrn1   VCN    RN1    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
@@ -74,10 +76,10 @@ xrn12  RN11   VBN    VSS          sky130_fd_pr__res_high_po   w=0.35 l=250
 *------------------------------------------------------------------------------
 * Amplifier PMOS cascode gate
 *------------------------------------------------------------------------------
-xmpp   VCPA   VCPA   VDD    VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit, replica of amplifier mirror
+xmpp   VCPA   VCPA   VDD    VDD   sky130_fd_pr__pfet_01v8     w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ standard VT like the amplifier mirror
 xmnp   VCP    VBN    VSS    VSS   sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ copy of the generator current
 
-* RP, VCPA to VCP, about 2 MOhm
+* RP, VCPA to VCP, about 2.5 MOhm
 xrp1   VCPA   RP1    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrp2   RP1    RP2    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrp3   RP2    RP3    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
@@ -85,7 +87,9 @@ xrp4   RP3    RP4    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrp5   RP4    RP5    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrp6   RP5    RP6    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 xrp7   RP6    RP7    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
-xrp8   RP7    VCP    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp8   RP7    RP8    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp9   RP8    RP9    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
+xrp10  RP9    VCP    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 
 *------------------------------------------------------------------------------
 * Cascode gate decoupling

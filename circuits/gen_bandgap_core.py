@@ -19,10 +19,19 @@ R1_UNITS    = 4
 R1_PARALLEL = 4
 # The tap ratio sets the amplifier input common mode. Raising it buys input
 # pair headroom at ff_hot but adds loop gain and costs phase margin.
-R2A_UNITS   = 17
-R2B_UNITS   = 27
+# It also lowers the gain from amplifier offset to VREF and the tap impedance
+# that the pair's gates load. The tail's headroom at ss_cold and 1.57 V sets
+# the limit.
+R2A_UNITS   = 5
+R2B_UNITS   = 39
 
-CC_PLATES = 4          # parallel mim plates, 25 x 25 um each
+# Each mirror is 640 um2 of lvt at the longest binned L, for matching and a
+# lower gm/ID. Their gates add about 8.4 pF from VG to VDD beside CC.
+MIRROR_FINGERS = 4
+MIRROR_W       = 8
+MIRROR_L       = 20
+
+CC_PLATES = 2          # parallel mim plates, 25 x 25 um each
 WIRE_FF   = {"VX": 20, "Y": 20, "VG": 40, "INP": 10, "INN": 10}
 
 OUTPUT = Path(__file__).resolve().parent / "bandgap_core.spice"
@@ -52,9 +61,9 @@ def netlist():
 
     lines += ruled("Current mirror")
     for branch, target in (("1", "VX"), ("2", "Y"), ("3", "IOUT")):
-        for finger in range(1, 5):
-            lines.append(mos(f"xm{branch}_{finger}", f"d{branch}", "VG", "VDD", "VDD", PFET_LVT, 5, 8,
-                             "L=8 for mirror match"))
+        for finger in range(1, MIRROR_FINGERS + 1):
+            lines.append(mos(f"xm{branch}_{finger}", f"d{branch}", "VG", "VDD", "VDD", PFET_LVT, MIRROR_W, MIRROR_L,
+                             "640 um2 a mirror, L=20 for overdrive"))
         lines.append(mos(f"xm{branch}c", target, "VC", f"d{branch}", "VDD", PFET_LVT, 5, 2,
                          "short L keeps VGS low for headroom"))
         lines.append("")
@@ -82,7 +91,7 @@ def netlist():
     else:
         lines += string("r1", "Y", "Y1", R1_UNITS, reason)
     lines.append("")
-    tap = f"taps at {R2B_UNITS / r2:.2f} of VEB for input pair headroom"
+    tap = f"taps at {R2B_UNITS / r2:.2f} of VEB for headroom and low offset gain"
     lines += string("r2ax", "VX", "INN", R2A_UNITS, f"R2a on X, {R2A_UNITS} units")
     lines += string("r2bx", "INN", "VSS", R2B_UNITS, f"R2b on X, {R2B_UNITS} units, {tap}")
     lines.append("")
