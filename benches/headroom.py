@@ -22,6 +22,8 @@ QUANTITIES = ("vds", "vdsat", "id")
 # they are listed but not judged, as are the inner members of a series stack.
 SWITCH_VDS = 0.02
 OFF_ID = 1e-9
+MIN_MARGIN = 0.050
+ROLES = ("stack", "switch", "off")
 
 
 #------------------------------------------------------------------------------
@@ -121,10 +123,76 @@ def short_name(path):
 
 
 #------------------------------------------------------------------------------
+# Summary of recorded runs
+#------------------------------------------------------------------------------
+
+def read_record(text, point):
+    """Operating point, worst judged device and its margin of one run's output."""
+    condition, worst, rows = None, None, []
+    for line in text.splitlines():
+        if line.startswith("# corner "):
+            condition = line[len("# corner "):].strip()
+        elif line.startswith("# x"):
+            fields = line[2:].split()
+            if len(fields) not in (6, 7) or (len(fields) == 7 and fields[6] not in ROLES):
+                raise search.MeasureError(f"{point}: unreadable device row {line!r}")
+            try:
+                margin_v = float(fields[5])
+            except ValueError:
+                raise search.MeasureError(f"{point}: unreadable margin in {line!r}") from None
+            rows.append((fields[0], margin_v, len(fields) == 6))
+        elif line.startswith("worst_margin_v"):
+            found = search.parse_values(line, "worst_margin_v")
+            if len(found) != 1:
+                raise search.MeasureError(f"{point}: unreadable {line!r}")
+            worst = found[0]
+    if condition is None or worst is None:
+        raise search.MeasureError(f"{point}: no operating point or no worst margin in the record")
+    judged = [row for row in rows if row[2]]
+    if not judged:
+        raise search.MeasureError(f"{point}: no judged device in the record")
+    device, margin_v, _ = min(judged, key=lambda row: row[1])
+    # The table rounds to 1 mV, the figure to 0.1 mV
+    if abs(margin_v - worst) > 0.0006:
+        raise search.MeasureError(f"{point}: worst row {device} at {margin_v} V disagrees with {worst} V")
+    return {"point": point, "condition": condition, "device": device, "margin": worst}
+
+
+def summary(records):
+    """Table lines, worst first, and whether every point keeps MIN_MARGIN."""
+    if not records:
+        raise search.MeasureError("no headroom record")
+    ordered = sorted(records, key=lambda record: record["margin"])
+    lines = [f"{'point':18s} {'worst judged device':24s} {'margin mV':>9s}  condition"]
+    for record in ordered:
+        lines.append(f"{record['point']:18s} {record['device']:24s} {1e3 * record['margin']:9.1f}  "
+                     f"{record['condition']}")
+    passed = ordered[0]["margin"] >= MIN_MARGIN
+    lines.append(f"worst_margin_v = {ordered[0]['margin']:.4f}")
+    lines.append(f"headroom {'met' if passed else 'MISSED'}: every judged device "
+                 f"{'keeps' if passed else 'must keep'} at least {1e3 * MIN_MARGIN:.0f} mV")
+    return lines, passed
+
+
+def summarise(paths):
+    try:
+        records = [read_record(Path(path).read_text(), Path(path).parent.name) for path in paths]
+        lines, passed = summary(records)
+    except (OSError, search.MeasureError) as error:
+        print(f"headroom: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0 if passed else 1
+
+
+#------------------------------------------------------------------------------
 # Bench
 #------------------------------------------------------------------------------
 
 def main():
+    if sys.argv[1:2] == ["--summary"]:
+        return summarise(sys.argv[2:])
+
     inputs = netlist.command_inputs("headroom")
     if inputs is None:
         return 2

@@ -114,5 +114,74 @@ class Margins(unittest.TestCase):
             headroom.margins(devices, "@m.a.xm1.mx[vds] = 0.2\n@m.a.xm1.mx[id] = 1e-6\n")
 
 
+RECORD = """# corner ff_highrc_hot, VDD 1.98 V, 85 C, VREF 601.78 mV
+# device                           model                             VDS   VDSsat     ID nA   margin
+# xstart.xmrep1                    sky130_fd_pr__pfet_01v8_lvt     0.010    0.100      50.0   -0.090  stack
+# xamp.xmk21                       sky130_fd_pr__pfet_01v8         0.158    0.070     216.0    0.088
+# xcore.xm1_1                      sky130_fd_pr__pfet_01v8_lvt     0.380    0.174     300.0    0.206
+worst_margin_v = 0.0880
+vref_mv = 601.780
+"""
+
+
+def record(device, margin_mv, condition="tt, VDD 1.8 V, 27 C, VREF 603.00 mV"):
+    return (f"# corner {condition}\n"
+            f"# {device:32s} {'sky130_fd_pr__nfet_01v8':28s}    0.300    0.050     100.0 {margin_mv / 1e3:8.3f}\n"
+            f"worst_margin_v = {margin_mv / 1e3:.4f}\n")
+
+
+class Summary(unittest.TestCase):
+
+    def test_known_record(self):
+        found = headroom.read_record(RECORD, "ff_highrc_hot")
+        self.assertEqual(found["device"], "xamp.xmk21")
+        self.assertAlmostEqual(found["margin"], 0.088)
+        self.assertTrue(found["condition"].startswith("ff_highrc_hot, VDD 1.98 V"))
+
+    def test_worst_point_first_either_order(self):
+        low = headroom.read_record(record("xamp.xmm21", 72.0), "ss_lowrc_cold")
+        high = headroom.read_record(record("xamp.xmn1", 114.3), "ff_hot")
+        for records in ([low, high], [high, low]):
+            lines, passed = headroom.summary(records)
+            self.assertTrue(lines[1].startswith("ss_lowrc_cold"))
+            self.assertIn("worst_margin_v = 0.0720", lines)
+            self.assertTrue(passed)
+
+    def test_thin_margin_fails(self):
+        thin = headroom.read_record(record("xamp.xmk11", 11.0), "ff_highrc_hot")
+        wide = headroom.read_record(record("xamp.xmn1", 114.3), "ff_hot")
+        for records in ([thin, wide], [wide, thin]):
+            lines, passed = headroom.summary(records)
+            self.assertFalse(passed)
+            self.assertIn("MISSED", lines[-1])
+
+    def test_limit_is_50_mv(self):
+        self.assertTrue(headroom.summary([headroom.read_record(record("xm", 50.0), "a")])[1])
+        self.assertFalse(headroom.summary([headroom.read_record(record("xm", 49.0), "a")])[1])
+
+    def test_missing_worst_line_fails(self):
+        with self.assertRaises(search.MeasureError):
+            headroom.read_record(RECORD.replace("worst_margin_v = 0.0880\n", ""), "x")
+
+    def test_garbled_row_fails(self):
+        with self.assertRaises(search.MeasureError):
+            headroom.read_record(RECORD.replace("0.088\n", "0.O88\n"), "x")
+        with self.assertRaises(search.MeasureError):
+            headroom.read_record(RECORD.replace("-0.090  stack", "-0.090  maybe"), "x")
+
+    def test_rows_disagreeing_with_worst_fail(self):
+        with self.assertRaises(search.MeasureError):
+            headroom.read_record(RECORD.replace("worst_margin_v = 0.0880", "worst_margin_v = 0.2060"), "x")
+
+    def test_empty_input_fails(self):
+        with self.assertRaises(search.MeasureError):
+            headroom.read_record("", "x")
+        with self.assertRaises(search.MeasureError):
+            headroom.summary([])
+
+    def test_missing_file_fails(self):
+        self.assertEqual(headroom.summarise([str(ROOT / "build" / "no_such_point" / "command.log")]), 1)
+
+
 if __name__ == "__main__":
     unittest.main()
