@@ -1,7 +1,7 @@
 ..
    ==========================================================================
    headroom.rst
-   Operating-point headroom record at the two headroom points
+   Operating-point headroom record at every corner and crossing
    ==========================================================================
 
 Headroom record
@@ -11,50 +11,183 @@ Headroom record
 -----
 
 ``make headroom`` runs the headroom bench (benches/headroom.py) through the
-sign-off command at two operating points of the schematic with code 1000 and
-EN high: ss_cold at 1.57 V (−40 °C, the slow corner less 50 mV of ripple) and
-ff_hot at 1.62 V (85 °C, the fast corner's temperature at the lowest supply).
-The bench prints VDS − VDSsat of every transistor of the macro. A device with
-under 20 mV across it (a closed switch), with under 1 nA (off), or inside a
-series stack that acts as one long transistor is listed but not judged. The
-figures below are from that run, on the schematic, with the circuits of the
-first cut including the 1 MHz ripple fix.
+sign-off command on the schematic with code 1000 and EN high, and prints
+VDS − VDSsat of every transistor of the macro. It covers nine operating
+points: the three corners tt, ss_cold and ff_hot, ss_cold at 1.57 V (the
+slow corner less 50 mV of ripple), ff_hot at 1.62 V, and the four crossing
+corners of benches/recorded.toml. A device with under 20 mV across it (a
+closed switch), with under 1 nA (off), or inside a series stack that acts
+as one long transistor is listed but not judged. The target then
+summarises the worst judged device of each point and fails if any keeps
+under 50 mV.
+
+Every figure below comes from one ``make headroom`` run on the schematic,
+with the circuits of the rebuilt amplifier and core committed beside this
+record (taps at 39 of 44 units, 640 µm² mirrors, degenerated amplifier
+loads and pfet_01v8 output mirror). Note that ff_hot at 1.62 V and the
+crossing ff_hot_1v62 are the same operating point, and the two runs agree.
 
 2 Result
 --------
 
-Every judged device is saturated at both points. Table 1 gives the worst
-judged devices and the core's mirror path.
+Every judged device keeps at least 50 mV at every point, and the thinnest
+margin is 72 mV. Table 1 gives the worst judged device of each point, as
+the summary prints it.
 
-.. list-table:: Table 1. VDS − VDSsat at the two headroom points (schematic)
+.. list-table:: Table 1. Worst judged device at each point (schematic)
    :header-rows: 1
 
-   * - Device
-     - ss_cold, 1.57 V
-     - ff_hot, 1.62 V
-   * - worst judged device
-     - 72 mV (error_amp PMOS output mirror, xmm11)
-     - 41 mV (error_amp PMOS output cascode, xmk11)
-   * - error_amp input pair (xmp1 to xmn8)
-     - 488 mV
-     - 54 mV
-   * - error_amp tail (xmt1, xmt2)
-     - 420 mV
-     - more than 0.4 V
-   * - core mirrors M1, M2, M3
-     - 94 mV
-     - 159 mV
-   * - core cascodes M1C, M2C, M3C
-     - 468 mV
-     - 496 mV
-   * - VREF
-     - 602.18 mV
-     - 600.97 mV
+   * - Point
+     - Process, supply, temperature, R and C
+     - Worst judged device
+     - VDS − VDSsat
+     - VREF
+   * - ss_lowrc_cold
+     - ss, 1.62 V, −40 °C, low
+     - error_amp PMOS output mirror (xmm21)
+     - 72.0 mV
+     - 601.83 mV
+   * - ss_cold at 1.57 V
+     - ss, 1.57 V, −40 °C, high
+     - error_amp PMOS output mirror (xmm21)
+     - 77.4 mV
+     - 602.32 mV
+   * - ss_cold
+     - ss, 1.62 V, −40 °C, high
+     - error_amp PMOS output mirror (xmm21)
+     - 80.0 mV
+     - 602.28 mV
+   * - ff_highrc_hot
+     - ff, 1.98 V, 85 °C, high
+     - error_amp PMOS output cascode (xmk21)
+     - 88.0 mV
+     - 601.78 mV
+   * - ss_cold_1v98
+     - ss, 1.98 V, −40 °C, high
+     - error_amp PMOS output mirror (xmm21)
+     - 98.7 mV
+     - 602.13 mV
+   * - ff_hot
+     - ff, 1.98 V, 85 °C, low
+     - error_amp input pair (xmn1)
+     - 111.9 mV
+     - 601.35 mV
+   * - ff_hot at 1.62 V, ff_hot_1v62
+     - ff, 1.62 V, 85 °C, low
+     - error_amp input pair (xmn1)
+     - 114.3 mV
+     - 601.45 mV
+   * - tt
+     - tt, 1.8 V, 27 °C, typical
+     - error_amp NMOS copy (xmon1)
+     - 119.9 mV
+     - 602.97 mV
 
-The margins that are thin lie where the plan put them. At ff_hot VG sits only
-about 0.45 V below VDD, so the amplifier's PMOS output mirror and its cascode
-share that headroom, and the taps at 0.61·VEB leave the input pair 54 mV above
-the NMOS loads. At ss_cold the core mirrors keep 94 mV with VC from the
-wide-swing generator. Not judged at ff_hot were 78 devices (closed switches,
-off power-down clamps and enable logic, and the inner members of the start-up
-replica, limiter and bias pull-up stacks).
+Table 2 gives the worst margin of the groups that sit closest to their
+limit, in mV, from the same run. The groups are named by their instances
+in error_amp and bandgap_core.
+
+.. list-table:: Table 2. VDS − VDSsat by device group in mV (schematic)
+   :header-rows: 1
+
+   * - Group
+     - tt
+     - ss_cold
+     - ss_cold 1.57 V
+     - ss_cold_1v98
+     - ss_lowrc_cold
+     - ff_hot
+     - ff_hot 1.62 V
+     - ff_highrc_hot
+   * - amplifier PMOS output mirror (xmm11 to xmm22)
+     - 122
+     - 80
+     - 77
+     - 99
+     - 72
+     - 160
+     - 140
+     - 171
+   * - amplifier PMOS output cascodes (xmk21 to xmk23)
+     - 346
+     - 604
+     - 608
+     - 581
+     - 624
+     - 116
+     - 141
+     - 88
+   * - amplifier diode-side cascodes (xmk11 to xmk13)
+     - 831
+     - 1006
+     - 1008
+     - 988
+     - 1018
+     - 679
+     - 699
+     - 661
+   * - amplifier NMOS copies (xmop, xmon)
+     - 120
+     - 94
+     - 93
+     - 103
+     - 90
+     - 144
+     - 135
+     - 150
+   * - amplifier input pair (xmp, xmn)
+     - 368
+     - 651
+     - 652
+     - 649
+     - 650
+     - 112
+     - 114
+     - 117
+   * - amplifier tail (xmt)
+     - 689
+     - 232
+     - 183
+     - 588
+     - 208
+     - 1105
+     - 749
+     - 1141
+   * - amplifier NMOS cascode under PD (xmcn)
+     - 386
+     - 185
+     - 138
+     - 529
+     - 166
+     - 578
+     - 234
+     - 606
+   * - core mirrors M1, M2, M3
+     - 147
+     - 106
+     - 104
+     - 122
+     - 90
+     - 184
+     - 168
+     - 206
+   * - core cascodes M1C, M2C, M3C
+     - 671
+     - 488
+     - 440
+     - 834
+     - 474
+     - 799
+     - 453
+     - 821
+
+The margins follow the design. At the cold corners the core mirrors and
+the amplifier's output mirror share what VC and VCP leave below VDD, and
+the low-resistor cold crossing, with the highest currents, is the thinnest
+point. At the hot corners VG sits closest to VDD, so the amplifier's PMOS
+output cascodes and the input pair, whose drains sit on the degenerated
+NMOS loads, are the thinnest. The tail keeps 183 mV at ss_cold and 1.57 V
+with the taps at 0.89 of VEB. Between 79 and 81 devices are not judged at
+each point: closed switches, off power-down clamps and enable logic, and
+the inner members of the start-up replica, limiter and bias pull-up
+stacks.
