@@ -4,6 +4,7 @@
 # Saturation margin of every transistor at one operating point
 #==============================================================================
 
+import math
 import os
 import subprocess
 import sys
@@ -140,12 +141,16 @@ def read_record(text, point):
                 margin_v = float(fields[5])
             except ValueError:
                 raise search.MeasureError(f"{point}: unreadable margin in {line!r}") from None
+            if not math.isfinite(margin_v):
+                raise search.MeasureError(f"{point}: margin is not a number in {line!r}")
             rows.append((fields[0], margin_v, len(fields) == 6))
         elif line.startswith("worst_margin_v"):
             found = search.parse_values(line, "worst_margin_v")
             if len(found) != 1:
                 raise search.MeasureError(f"{point}: unreadable {line!r}")
             worst = found[0]
+    if worst is not None and not math.isfinite(worst):
+        raise search.MeasureError(f"{point}: worst margin is not a number")
     if condition is None or worst is None:
         raise search.MeasureError(f"{point}: no operating point or no worst margin in the record")
     judged = [row for row in rows if row[2]]

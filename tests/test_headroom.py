@@ -169,6 +169,12 @@ class Summary(unittest.TestCase):
         with self.assertRaises(search.MeasureError):
             headroom.read_record(RECORD.replace("-0.090  stack", "-0.090  maybe"), "x")
 
+    def test_nan_margin_fails(self):
+        with self.assertRaises(search.MeasureError):
+            headroom.read_record(RECORD.replace("    0.088\n", "      nan\n"), "x")
+        with self.assertRaises(search.MeasureError):
+            headroom.read_record(RECORD.replace("worst_margin_v = 0.0880", "worst_margin_v = nan"), "x")
+
     def test_rows_disagreeing_with_worst_fail(self):
         with self.assertRaises(search.MeasureError):
             headroom.read_record(RECORD.replace("worst_margin_v = 0.0880", "worst_margin_v = 0.2060"), "x")
