@@ -8,6 +8,12 @@ SIM      := signoff sim $(CONFIG)
 BUILD    := build
 VVP      := $(BUILD)/rtl/wake_sequencer.vvp
 PYTHON   ?= python3
+JOBS     ?= 8
+
+# Crossings of the specification's ranges, in the recorded runs' configuration
+RECORDED  := benches/recorded.toml
+comma     := ,
+CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_lowrc_cold,ff_highrc_hot
 
 .PHONY: all rtl layout test signoff check wake headroom trim200 crossings wake-mismatch clean
 
@@ -48,21 +54,20 @@ wake: rtl
 # Saturation margin of every device at the three corners, at ss_cold with
 # 1.57 V and ff_hot with 1.62 V, and at the crossing corners of
 # benches/recorded.toml. The summary fails if any judged device keeps under
-# 50 mV.
+# 50 mV. Devices are read by their schematic names, so drawn blocks run from
+# their schematics here.
 HEADROOM   := $(BUILD)/headroom
-RECORDED   := signoff sim benches/recorded.toml
-CROSSINGS  := ss_cold_1v98 ff_hot_1v62 ss_lowrc_cold ff_highrc_hot
 HEADROOM_LOGS := $(foreach corner,tt ss_cold ff_hot,$(HEADROOM)/corners/spec/headroom/$(corner)/command.log) \
                  $(HEADROOM)/ss_cold_1v57/spec/headroom/ss_cold_vdd_1.57/command.log \
                  $(HEADROOM)/ff_hot_1v62/spec/headroom/ff_hot_vdd_1.62/command.log \
-                 $(foreach corner,$(CROSSINGS),$(HEADROOM)/crossings/spec/headroom/$(corner)/command.log)
+                 $(foreach corner,$(subst $(comma), ,$(CROSSINGS)),$(HEADROOM)/crossings/spec/headroom/$(corner)/command.log)
 
 headroom: rtl
 	rm -rf $(HEADROOM)
-	$(SIM) headroom --corner tt,ss_cold,ff_hot --out $(HEADROOM)/corners -j 2
-	$(SIM) headroom --corner ss_cold --at vdd=1.57 --out $(HEADROOM)/ss_cold_1v57 -j 1
-	$(SIM) headroom --corner ff_hot --at vdd=1.62 --out $(HEADROOM)/ff_hot_1v62 -j 1
-	$(RECORDED) headroom --corner ss_cold_1v98,ff_hot_1v62,ss_lowrc_cold,ff_highrc_hot --out $(HEADROOM)/crossings -j 2
+	$(SIM) headroom --schematic --corner tt,ss_cold,ff_hot --out $(HEADROOM)/corners -j 2
+	$(SIM) headroom --schematic --corner ss_cold --at vdd=1.57 --out $(HEADROOM)/ss_cold_1v57 -j 1
+	$(SIM) headroom --schematic --corner ff_hot --at vdd=1.62 --out $(HEADROOM)/ff_hot_1v62 -j 1
+	signoff sim $(RECORDED) headroom --schematic --corner $(CROSSINGS) --out $(HEADROOM)/crossings -j 2
 	$(PYTHON) benches/headroom.py --summary $(HEADROOM_LOGS) > $(HEADROOM)/summary.txt; \
 	status=$$?; cat $(HEADROOM)/summary.txt; exit $$status
 
@@ -83,9 +88,6 @@ layout:
 # Recorded runs, too long for the sign-off run
 #------------------------------------------------------------------------------
 
-RECORDED := benches/recorded.toml
-JOBS     ?= 8
-CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_lowrc_cold,ff_highrc_hot
 
 # Trim bench on 200 mismatch samples at tt. The summary runs whatever the
 # rows gave, so a miss is recorded too.
