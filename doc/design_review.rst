@@ -189,7 +189,14 @@ finding.
        ±1.5% after trim (worst 2.86%), while the 30 samples of the trim
        row all passed.
      - fatal
-     - FIX_DR15
+     - Core mirrors of 640 µm² of lvt each (four fingers of W = 8 µm,
+       L = 20 µm). In the amplifier an input pair of 600 µm² a side, NMOS
+       loads and copies of 64 µm² each over three resistor units of source
+       degeneration, and a standard-VT PMOS output mirror of 84 µm² a side,
+       also degenerated. The taps moved to 0.886 of VEB (R2a 5, R2b 39
+       units), which lowers the gain from tap offset to VREF to 6.8 mV per
+       mV. The trim bench gave 1.01% to 1.04% σ over 30 samples at the
+       three corners (schematic).
      - vref_spread (σ of the code-1000 VREF over 30 samples, at most 1.5%
        at every corner) and ``make trim200``, recorded in the recorded
        runs.
@@ -204,7 +211,10 @@ finding.
      - The amplifier's PMOS output cascodes kept 11 mV of VDS − VDSsat at
        ff with high resistors and capacitors, 85 °C and 1.98 V.
      - serious
-     - FIX_DR17
+     - The amplifier's output mirror and cascodes and the VCP replica in
+       cascode_bias are standard-VT, and RP is 10 units. The output
+       cascodes keep at least 88 mV and the worst judged device 72 mV over
+       the nine points of ``make headroom`` (schematic).
      - ``make headroom`` at the headroom points and the crossings, every
        judged device at least 50 mV.
    * - DR18
@@ -212,7 +222,10 @@ finding.
        ss_cold, because VG follows VDD through CC only about 98% and the
        loop needs 1 to 2 µs to correct each edge.
      - serious
-     - FIX_DR18
+     - CC is two MIM plates, and the larger mirrors put about 8.4 pF of gate
+       capacitance between VG and VDD, so VG follows VDD more closely after
+       an edge. The ripple bench gave at most 0.56% at the three corners and
+       0.57% at the crossings (schematic).
      - ripple_100k, at most 1% at every corner.
    * - DR19
      - The power-down current was 57 nA at ff_hot, 52 nA of it through the
