@@ -49,10 +49,12 @@ proc via {x y} {
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+# Port label; its place is kept for the cell that holds this one
 proc pin {name layer x y index} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
     label $name c $layer
     port make $index
+    set ::pinxy($::current,$name) [list $x $y]
 }
 
 proc cell {name} {
@@ -60,6 +62,8 @@ proc cell {name} {
     load $name
     units microns
     lappend ::written $name
+    set ::current $name
+    set ::runs {}
 }
 
 #------------------------------------------------------------------------------
@@ -81,10 +85,19 @@ proc device {kind args} {
     return [dict get $::made $key]
 }
 
-# Generated cells are centred on their origin
-proc place {device name x y} {
-    getcell $device child 0 0 parent [grid $x] [grid $y]
+# Generated cells are centred on their origin. A turn of 90 puts a
+# transistor's gate contacts on its sides and its diffusion contacts above
+# and below.
+proc place {device name x y {orientation 0}} {
+    getcell $device $orientation child 0 0 parent [grid $x] [grid $y]
     identify $name
+}
+
+# A pin of a placed subcell, upright or flipped upside down (v)
+proc pinof {cell x y orientation name} {
+    lassign $::pinxy($cell,$name) px py
+    if {$orientation eq "v"} {set py [expr {-$py}]}
+    return [list [expr {$x + $px}] [expr {$y + $py}]]
 }
 
 # Devices side by side, their guard rings shared; returns the centres
@@ -120,8 +133,18 @@ proc channel {name bottom nets} {
     }
 }
 
+# Vertical metal1 runs of the open cell must clear each other, which is
+# checked here because a short between two runs is found only by LVS
 proc tap {name net x y} {
     set track $::track($name,$net)
+    set low  [expr {min($y, $track - 0.16)}]
+    set high [expr {max($y, $track + 0.16)}]
+    foreach {other ox olow ohigh} $::runs {
+        if {$other ne $net && abs($x - $ox) < 0.4 && $low < $ohigh + 0.14 && $olow < $high + 0.14} {
+            error "tap of $net at $x $y runs into $other at $ox"
+        }
+    }
+    lappend ::runs $net $x $low $high
     wire metal1 $x $y $x $track
     via $x $track
     lappend ::taps($name,$net) $x
@@ -418,24 +441,22 @@ proc bandgap_pnp {} {
     via $exit $between
     wire metal2 $exit $between [expr {$outer + 1.5}] $between
 
-    pin VX  metal2 [expr {$outer + 1.4}] $between          1
-    pin Y1  metal2 $low [expr {$inner - 1.4}]              2
+    # Both emitters end on metal1 for the wires down to the core's channel
+    via [expr {$outer + 1.5}] $between
+    via $low [expr {$inner - 1.5}]
     wire metal1 $centre [expr {$inner - 1.0}] $centre $inner
-    pin VSS metal1 $centre [expr {$inner - 0.8}]          3
+
+    pin VX  metal1 [expr {$outer + 1.5}] $between         1
+    pin Y1  metal1 $low [expr {$inner - 1.5}]             2
+    pin VSS metal1 $centre [expr {$inner - 1.0}]          3
 }
 
 #==============================================================================
 # bandgap_resistors, a subcell of bandgap_core
 #==============================================================================
 
-proc bandgap_resistors {} {
+proc bandgap_resistors {r1_series r1_parallel r2a r2b} {
     global unit head ring
-
-    # Unit counts of the core generator
-    set r1_series   4
-    set r1_parallel 4
-    set r2a         17
-    set r2b         27
 
     set side [expr {$r2a + $r2b}]
     if {$side % 4 || $r1_series < 1 || $r1_parallel < 2 || $r1_parallel % 2} {
@@ -523,14 +544,303 @@ proc bandgap_resistors {} {
 }
 
 #==============================================================================
+# bandgap_core
+#==============================================================================
+
+proc bandgap_core {} {
+    global track
+
+    # Sizes of the core generator
+    set r1_series      4
+    set r1_parallel    4
+    set r2a            5
+    set r2b            39
+    set mirror_fingers 4
+    set mirror_w       8
+    set mirror_l       20
+    set cascode_w      5
+    set cascode_l      2
+    set cc_plates      2
+    set cc_side        25
+    set enable_nw      0.42
+    set enable_nl      0.5
+    set enable_pw      0.42
+    set enable_pl      1
+    set clamp_w        2
+    set clamp_l        1
+
+    if {$mirror_fingers % 2} {
+        error "bandgap_core: a mirror needs an even finger count for the common centroid"
+    }
+    bandgap_pnp
+    bandgap_resistors $r1_series $r1_parallel $r2a $r2b
+    set mirror  [device pfet_01v8_lvt w $mirror_w l $mirror_l guard 0]
+    set cascode [device pfet_01v8_lvt w $cascode_w l $cascode_l guard 0]
+    set nenable [device nfet_01v8 w $enable_nw l $enable_nl topc 0 botc 1 viagl 100]
+    set penable [device pfet_01v8 w $enable_pw l $enable_pl topc 0 botc 1 guard 0]
+    set pclamp  [device pfet_01v8 w $clamp_w l $clamp_l topc 0 botc 1 guard 0]
+    set plate   [device cap_mim_m3_1 w $cc_side l $cc_side]
+    cell bandgap_core
+
+    #--------------------------------------------------------------------------
+    # Floor plan
+    #--------------------------------------------------------------------------
+
+    # Bottom to top: the resistor array, flipped so that its taps and Y1
+    # face the lower channel, the lower channel, the row of the pnp array,
+    # the enable logic and the PMOS well, and the upper channel. CC lies
+    # over the mirror row.
+    # The array's own wires end on the lowest tracks of the lower channel,
+    # below the reach of the wires that come down from the row
+    set array_y    99.0
+    channel lower  98.0 {Y1 INN INP VSS VX Y IOUT d1 d2 d3 VC EN ENB ENBUF}
+    set row_bottom 109.6
+    set row_y      [expr {$row_bottom + $mirror_l / 2.0 + 0.8}]
+    set row_top    [expr {$row_y + $mirror_l / 2.0 + 0.8}]
+    set pnp_y      111.8
+
+    # The upper channel clears the top of the pnp array's metal2 too, which
+    # stands higher than a row of short mirror fingers
+    channel upper  [expr {max($row_top + 0.8, $pnp_y + 16.7)}] {VDD VSS ENB ENBUF VG}
+
+    # Left to right: ports, risers, resistor array and pnp array, the
+    # wires that cross the row, the enable NMOS, the PMOS well
+    set edge       1.0
+    set array_x    2.0
+    set pnp_x      4.5
+    set crossing   27.9
+    set nmos_x     30.4
+    set well_left  35.0
+
+    set enable_pitch  [expr {max($enable_pl, $clamp_l) + 1.2}]
+    set cascode_pitch [expr {$cascode_w + 1.6}]
+    set pitch         [expr {$mirror_w + 1.2}]
+    set fingers       [expr {3 * $mirror_fingers + 2}]
+
+    #--------------------------------------------------------------------------
+    # Resistor array
+    #--------------------------------------------------------------------------
+
+    getcell bandgap_resistors v child 0 0 parent [grid $array_x] [grid $array_y]
+    identify xr
+
+    # The head row next to the lower channel, where the taps and Y1 must
+    # leave for the wires up to it not to cross the array
+    set heads [expr {$array_y - 5.0}]
+    foreach net {INN INP Y1} {
+        lassign [pinof bandgap_resistors $array_x $array_y v $net] x y
+        if {$y < $heads} {
+            error "bandgap_core: $net leaves the resistor array away from the lower channel"
+        }
+        tap lower $net $x $y
+    }
+
+    # VX and Y up the left side, clear of the ring
+    lassign [pinof bandgap_resistors $array_x $array_y v VX] x y
+    set riser [expr {$array_x - 0.3}]
+    via $x $y
+    wire metal2 [expr {$riser - 0.16}] $y [expr {$x + 0.16}] $y
+    via $riser $y
+    tap lower VX $riser $y
+
+    lassign [pinof bandgap_resistors $array_x $array_y v Y] x y
+    set riser [expr {$array_x + 0.2}]
+    wire metal2 [expr {$riser - 0.16}] $y $x $y
+    via $riser $y
+    tap lower Y $riser $y
+
+    # Ring to VSS from its left side, at the head row
+    lassign [pinof bandgap_resistors $array_x $array_y v VSS] x y
+    tap lower VSS [expr {$x + 0.5}] $heads
+
+    #--------------------------------------------------------------------------
+    # Pnp array
+    #--------------------------------------------------------------------------
+
+    getcell bandgap_pnp child 0 0 parent [grid $pnp_x] [grid $pnp_y]
+    identify xq
+    foreach net {VX Y1 VSS} {
+        tap lower $net {*}[pinof bandgap_pnp $pnp_x $pnp_y 0 $net]
+    }
+
+    # VSS, ENB and ENBUF between both channels
+    set x $crossing
+    foreach net {VSS ENB ENBUF} {
+        tap lower $net $x $track(upper,$net)
+        tap upper $net $x $track(lower,$net)
+        set x [expr {$x + 0.5}]
+    }
+
+    #--------------------------------------------------------------------------
+    # Enable inverter and buffer, NMOS
+    #--------------------------------------------------------------------------
+
+    set centres [row $nenable {xmenbn xmenn} $nmos_x $row_y 1.93]
+    foreach centre $centres output {ENB ENBUF} input {EN ENB} {
+        lassign [pins $centre $row_y $enable_nw $enable_nl] xl xr yg
+        tap upper VSS     $xl $row_y
+        tap upper $output $xr $row_y
+        tap lower $input  $centre $yg
+    }
+    tap lower VSS [expr {$nmos_x - 0.965}] $row_y
+
+    #--------------------------------------------------------------------------
+    # PMOS well
+    #--------------------------------------------------------------------------
+
+    # Enable PMOS and VG clamp, cascodes and mirror row in one n-well,
+    # whose tap ring has metal1 on its left side only so that the wires of
+    # the devices cross it above and below
+    set x [expr {$well_left + 1.6}]
+    foreach {name device w l drain gate} [list \
+            xmenbp  $penable $enable_pw $enable_pl ENB   EN \
+            xmenp   $penable $enable_pw $enable_pl ENBUF ENB \
+            xmclamp $pclamp  $clamp_w   $clamp_l   VG    ENBUF] {
+        place $device $name $x $row_y
+        lassign [pins $x $row_y $w $l] xl xr yg
+        tap upper VDD    $xl $row_y
+        tap upper $drain $xr $row_y
+        tap lower $gate  $x  $yg
+        set last_enable $x
+        set x [expr {$x + $enable_pitch}]
+    }
+    set cascode_x [expr {$last_enable + max($enable_pl, $clamp_l) / 2.0 + $cascode_w / 2.0 + 1.0}]
+    set first     [expr {$cascode_x + 2 * $cascode_pitch + $cascode_w / 2.0 + $mirror_w / 2.0 + 1.8}]
+    set last      [expr {$first + ($fingers - 1) * $pitch}]
+    set middle    [expr {($first + $last) / 2.0}]
+    set well_right [expr {$last + $mirror_w / 2.0 + 1.0}]
+
+    box values [grid [expr {($well_left + $well_right) / 2.0}]] [grid $row_y] \
+               [grid [expr {($well_left + $well_right) / 2.0}]] [grid $row_y]
+    units internal
+    sky130::guard_ring [expr {$well_right - $well_left}] [expr {$row_top - $row_bottom}] \
+        [dict merge $sky130::ruleset {
+            plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_type nwell
+            viagl 100 viagr 0 viagt 0 viagb 0}]
+    units microns
+    # The ring procedure sets the cell's bounding box to the ring's
+    property FIXED_BBOX ""
+    tap upper VDD $well_left [expr {$row_top - 1.0}]
+
+    #--------------------------------------------------------------------------
+    # Cascodes
+    #--------------------------------------------------------------------------
+
+    # Turned like the mirror fingers, their lower contacts (sources) in
+    # line with the mirror drains. The upper contact (drain) runs over the
+    # right gate contact and down beside it.
+    set contact [expr {$cascode_l / 2.0 + 0.145}]
+    set gate    [expr {$cascode_w / 2.0 + 0.32}]
+    set y       [expr {$row_y - $mirror_l / 2.0 - 0.145 + $contact}]
+    set x       $cascode_x
+    foreach branch {1 2 3} drain {VX Y IOUT} {
+        place $cascode xm${branch}c $x $y 90
+        tap lower d$branch $x [expr {$y - $contact}]
+        tap lower VC [expr {$x - $gate}] [expr {$y - $cascode_l / 2.0 + 0.02}]
+        set side [expr {$x + $cascode_w / 2.0 + 0.8}]
+        rect metal1 [expr {$x + 0.5}] [expr {$y + $contact - 0.015}] \
+                    [expr {$side + 0.13}] [expr {$y + $contact + 0.515}]
+        tap lower $drain $side [expr {$y + $contact + 0.515}]
+        set x [expr {$x + $cascode_pitch}]
+    }
+
+    #--------------------------------------------------------------------------
+    # Mirror row
+    #--------------------------------------------------------------------------
+
+    # Dummy, the fingers of M1, M2 and M3 in the order 123321 123321 and so
+    # on, dummy, so that every mirror has its centroid at the row's centre
+    set order D
+    for {set k 0} {$k < $mirror_fingers / 2} {incr k} {lappend order 1 2 3 3 2 1}
+    lappend order D
+
+    set contact [expr {$mirror_l / 2.0 + 0.145}]
+    set gate    [expr {$mirror_w / 2.0 + 0.32}]
+    set reach   [expr {$mirror_l / 2.0 - 0.02}]
+    array set count {1 0 2 0 3 0}
+    set index 0
+    foreach branch $order {
+        set x [expr {$first + $index * $pitch}]
+        set finger($index) $x
+        if {$branch eq "D"} {
+            # Gate, drain and source to VDD on the row's outer side
+            place $mirror xmd$index $x $row_y 90
+            set outer [expr {$index ? 1 : -1}]
+            rect metal1 [expr {$x + $outer * ($gate + 0.115)}] [expr {$row_y - $contact - 0.115}] \
+                        [expr {$x + $outer * ($mirror_w / 2.0 - 0.3)}] [expr {$row_y + $contact + 0.115}]
+        } else {
+            place $mirror xm${branch}_[incr count($branch)] $x $row_y 90
+            tap lower d$branch $x [expr {$row_y - $contact}]
+        }
+        tap upper VDD $x [expr {$row_y + $contact}]
+        incr index
+    }
+
+    # Gate contacts joined between neighbours, up to VG at the centre
+    for {set index 1} {$index < $fingers - 2} {incr index} {
+        rect metal1 [expr {$finger($index) + $gate - 0.115}] [expr {$row_y - $reach}] \
+                    [expr {$finger([expr {$index + 1}]) - $gate + 0.115}] [expr {$row_y + $reach}]
+    }
+    tap upper VG $middle [expr {$row_y + $reach}]
+
+    #--------------------------------------------------------------------------
+    # Compensation capacitor
+    #--------------------------------------------------------------------------
+
+    # Bottom plates (metal3) to VDD through their right margin. Top plates
+    # (metal4) joined above the row and down to VG, far enough from the
+    # plates for a metal3 landing.
+    set join [set track(upper,VG)]
+    set plates {}
+    for {set k 0} {$k < $cc_plates} {incr k} {
+        set x [expr {$middle + ($k - ($cc_plates - 1) / 2.0) * ($cc_side + 3.4)}]
+        getcell $plate child 0 0 parent [grid $x] [grid $row_y]
+        identify xcc[expr {$k + 1}]
+        set margin [expr {$x + $cc_side / 2.0 - 0.15}]
+        rect metal3 [expr {$margin - 0.3}] [expr {$row_y + $cc_side / 2.0}] \
+                    [expr {$margin + 0.3}] [expr {$track(upper,VDD) + 0.3}]
+        rect via2 [expr {$margin - 0.14}] [expr {$track(upper,VDD) - 0.14}] \
+                  [expr {$margin + 0.14}] [expr {$track(upper,VDD) + 0.14}]
+        lappend ::taps(upper,VDD) $margin
+        rect metal4 [expr {$x - 0.5}] [expr {$row_y + $cc_side / 2.0 - 0.5}] \
+                    [expr {$x + 0.5}] [expr {$join + 0.35}]
+        lappend plates $x
+    }
+    rect metal4 [expr {[lindex $plates 0] - 0.5}] [expr {$join - 0.35}] \
+                [expr {[lindex $plates end] + 0.5}] [expr {$join + 0.35}]
+    rect metal3 [expr {$middle - 0.5}]  [expr {$join - 0.2}]  [expr {$middle + 1.3}]  [expr {$join + 0.2}]
+    rect via3   [expr {$middle - 0.16}] [expr {$join - 0.16}] [expr {$middle + 0.16}] [expr {$join + 0.16}]
+    rect via2   [expr {$middle + 0.66}] [expr {$join - 0.14}] [expr {$middle + 0.94}] [expr {$join + 0.14}]
+    lappend ::taps(upper,VG) [expr {$middle + 1.0}]
+
+    #--------------------------------------------------------------------------
+    # Tracks and ports
+    #--------------------------------------------------------------------------
+
+    # IOUT leaves on the right towards the trim array, the others on the left
+    set right [expr {$well_right + 0.5}]
+    foreach net {VSS EN VC INP INN VX} {lappend ::taps(lower,$net) $edge}
+    foreach net {VDD VG} {lappend ::taps(upper,$net) $edge}
+    lappend ::taps(lower,IOUT) $right
+    foreach name {lower upper} {tracks $name}
+
+    set index 1
+    foreach net {VDD VSS EN VG VC INP INN IOUT VX} {
+        set name [expr {$net in {VDD VG} ? "upper" : "lower"}]
+        set x [expr {$net eq "IOUT" ? $right : $edge}]
+        pin $net metal2 $x $track($name,$net) $index
+        incr index
+    }
+}
+
+#==============================================================================
 # Build
 #==============================================================================
 
 # A failed step must fail make, which Magic's own error handling does not do
 if {[catch {
     trim_array
-    bandgap_pnp
-    bandgap_resistors
+    bandgap_core
     writeall force {*}$written
 } message]} {
     puts stderr "teal_anchor.tcl: $message"
