@@ -834,6 +834,143 @@ proc bandgap_core {} {
 }
 
 #==============================================================================
+# teal_anchor
+#==============================================================================
+
+set width(metal3) 0.4
+
+# Metal2 to metal3 and metal3 to metal4, on pads of 0.4 um
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Bounding box of a finished cell, in um
+proc cellbox {name} {
+    load $name
+    select top cell
+    set values [box values]
+    select clear
+    return $values
+}
+
+# From a block's port on a metal2 track out to x, then along metal3 to y
+proc drop {port x y} {
+    lassign $port x0 y0
+    wire metal2 [expr {min($x0, $x)}] $y0 [expr {max($x0, $x)}] $y0
+    via2 $x $y0
+    wire metal3 $x $y0 $x $y
+}
+
+# The blocks in a row between a VSS rail along the bottom and a VDD rail
+# along the top, both metal4. Wires run in metal2 across and metal3 up
+# and down, so that they cross each other freely.
+proc teal_anchor {} {
+
+    # Room on the left for cascode_bias, error_amp and startup at the
+    # core's height, from an estimate of their devices (about 10000, 9000
+    # and 1500 um2)
+    set room   150.0
+    set rail   2.0
+    set margin 4.0
+    set spine  6.0
+    set gap    8.0
+    set core_box [cellbox bandgap_core]
+    set trim_box [cellbox trim_array]
+    cell teal_anchor
+
+    #--------------------------------------------------------------------------
+    # Blocks
+    #--------------------------------------------------------------------------
+
+    lassign $core_box x1 y1 x2 y2
+    set core_x [expr {$room + $spine - $x1}]
+    set core_y [expr {$margin - $y1}]
+    set left   [expr {$room + $spine}]
+    set middle [expr {$core_x + $x2}]
+    set top    [expr {$core_y + $y2 + $margin}]
+    getcell bandgap_core child 0 0 parent [grid $core_x] [grid $core_y]
+    identify xcore
+
+    lassign $trim_box x1 y1 x2 y2
+    set trim_x [expr {$middle + $gap - $x1}]
+    set trim_y [expr {$margin - $y1}]
+    set right  [expr {$trim_x + $x2 + $rail}]
+    getcell trim_array child 0 0 parent [grid $trim_x] [grid $trim_y]
+    identify xtrim
+
+    foreach net {VDD VSS EN VG VC INP INN IOUT VX} {
+        set core($net) [pinof bandgap_core $core_x $core_y 0 $net]
+    }
+    foreach net {VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3} {
+        set trim($net) [pinof trim_array $trim_x $trim_y 0 $net]
+    }
+
+    #--------------------------------------------------------------------------
+    # Rails
+    #--------------------------------------------------------------------------
+
+    set low  [expr {$rail / 2.0}]
+    set high [expr {$top - $rail / 2.0}]
+    rect metal4 0 0 $right $rail
+    rect metal4 0 [expr {$top - $rail}] $right $top
+
+    foreach {port x y} [list $core(VDD) [expr {$left - 1.5}]   $high \
+                             $core(VSS) [expr {$left - 2.5}]   $low \
+                             $trim(VDD) [expr {$middle + 2.0}] $high \
+                             $trim(VSS) [expr {$middle + 3.0}] $low] {
+        drop $port $x $y
+        via3 $x $y
+    }
+
+    #--------------------------------------------------------------------------
+    # Nets between the blocks
+    #--------------------------------------------------------------------------
+
+    # IOUT of the core is VREF, up the gap to the top of the trim string and
+    # on to the macro's top edge
+    set x [expr {$middle + 1.0}]
+    drop $core(IOUT) $x $top
+    lassign $trim(VREF) xv yv
+    via2 $x $yv
+    wire metal2 $x $yv $xv $yv
+    via $xv $yv
+
+    # Nets of the blocks not drawn yet end at the edge of their room
+    foreach net {VG VC INP INN VX} {
+        lassign $core($net) x y
+        wire metal2 $room $y $x $y
+    }
+
+    #--------------------------------------------------------------------------
+    # Ports
+    #--------------------------------------------------------------------------
+
+    drop $core(EN) [expr {$left - 3.5}] 0
+    set x [expr {$middle + 7.0}]
+    foreach net {TRIM0 TRIM1 TRIM2 TRIM3} {
+        drop $trim($net) $x 0
+        set bottom($net) $x
+        set x [expr {$x - 1.0}]
+    }
+
+    pin VDD   metal4 [expr {$right / 2.0}] $high 1
+    pin VSS   metal4 [expr {$right / 2.0}] $low  2
+    pin EN    metal3 [expr {$left - 3.5}] 0.2     3
+    for {set bit 0} {$bit < 4} {incr bit} {
+        pin TRIM$bit metal3 $bottom(TRIM$bit) 0.2 [expr {4 + $bit}]
+    }
+    pin VREF  metal3 [expr {$middle + 1.0}] [expr {$top - 0.2}] 8
+}
+
+#==============================================================================
 # Build
 #==============================================================================
 
@@ -841,6 +978,7 @@ proc bandgap_core {} {
 if {[catch {
     trim_array
     bandgap_core
+    teal_anchor
     writeall force {*}$written
 } message]} {
     puts stderr "teal_anchor.tcl: $message"
