@@ -64,6 +64,11 @@ proc cell {name} {
     lappend ::written $name
     set ::current $name
     set ::runs {}
+
+    # Channels are the open cell's own: one of another cell with the same
+    # name would otherwise draw its tracks here as well
+    array unset ::track
+    array unset ::taps
 }
 
 #------------------------------------------------------------------------------
@@ -140,8 +145,17 @@ proc tap {name net x y} {
     set low  [expr {min($y, $track - 0.16)}]
     set high [expr {max($y, $track + 0.16)}]
     foreach {other ox olow ohigh} $::runs {
-        if {$other ne $net && abs($x - $ox) < 0.4 && $low < $ohigh + 0.14 && $olow < $high + 0.14} {
-            error "tap of $net at $x $y runs into $other at $ox"
+        if {abs($x - $ox) < 0.4 && $low < $ohigh + 0.14 && $olow < $high + 0.14} {
+            if {$other ne $net} {
+                error "tap of $net at $x $y runs into $other at $ox"
+            }
+
+            # A run of the same net closer than the spacing rule is joined
+            # to this one where both run side by side
+            if {max($low, $olow) < min($high, $ohigh)} {
+                rect metal1 [expr {min($x, $ox)}] [expr {max($low, $olow)}] \
+                            [expr {max($x, $ox)}] [expr {min($high, $ohigh)}]
+            }
         }
     }
     lappend ::runs $net $x $low $high
@@ -166,23 +180,23 @@ proc tracks {name} {
 
 # The kit's res_high_po units side by side in one guard ring, made before
 # the cell that holds them is opened
-proc resistor_units {units} {
-    return [device res_high_po_1p41 w 1.41 l 88 nx $units viagl 100 viagr 100]
+proc resistor_units {units {well psub}} {
+    return [device res_high_po_1p41 w 1.41 l 88 nx $units viagl 100 viagr 100 n_guard [expr {$well eq "nwell"}]]
 }
 
 # Units placed centred on x y. Sets the head x of every unit, the head
 # centres on both edges and the half width to the ring's centre line.
-proc resistor_array {device units x y} {
+proc resistor_array {device units x y {edge 1.27} {name xr}} {
     global unit head ring links
     set pitch 1.89
-    place $device xr $x $y
+    place $device $name $x $y
     array unset unit
     for {set index 0} {$index < $units} {incr index} {
         set unit($index) [expr {$x + ($index - ($units - 1) / 2.0) * $pitch}]
     }
     set head(top)     [expr {$y + 45.0}]
     set head(bottom)  [expr {$y - 45.0}]
-    set ring          [expr {($units - 1) / 2.0 * $pitch + 1.27}]
+    set ring          [expr {($units - 1) / 2.0 * $pitch + $edge}]
     set links(top)    {}
     set links(bottom) {}
 
@@ -834,6 +848,786 @@ proc bandgap_core {} {
 }
 
 #==============================================================================
+# Rows, wells and risers of the amplifier and the bias
+#==============================================================================
+
+# Unturned devices left to right from the left end x of the first gate, 1 um
+# between neighbouring gates. An entry is name, device, w and l. A row
+# upside down has its gate contacts above. Returns the right end of the last
+# gate.
+proc fets {x y entries {upside_down 0}} {
+    foreach {name device w l} $entries {
+        set centre [expr {$x + $l / 2.0}]
+        place $device $name $centre $y [expr {$upside_down ? "v" : 0}]
+        set ::fet($name) [list $centre $y $w $l [expr {$upside_down ? -1 : 1}]]
+        set x [expr {$x + $l + 1.0}]
+    }
+    return [expr {$x - 1.0}]
+}
+
+# Left or right diffusion contact, or gate contact, of a placed device
+proc fetpin {name which} {
+    lassign $::fet($name) x y w l sign
+    switch $which {
+        left  {return [list [expr {$x - $l / 2.0 - 0.145}] [expr {$y + $sign * 0.16}]]}
+        right {return [list [expr {$x + $l / 2.0 + 0.145}] [expr {$y + $sign * 0.16}]]}
+        gate  {return [list $x [expr {$y - $sign * ($w / 2.0 + 0.13)}]]}
+    }
+}
+
+# Diffusions to one channel and the gate to another; an empty net is left
+proc hookup {name diffusions left right gates gate} {
+    foreach which {left right gate} net [list $left $right $gate] \
+            channel [list $diffusions $diffusions $gates] {
+        if {$net ne ""} {tap $channel $net {*}[fetpin $name $which]}
+    }
+}
+
+# Gate contact joined to the left, the right or both diffusion contacts
+proc tie {name sides} {
+    lassign $::fet($name) x y w l sign
+    set x1 [expr {"left"  in $sides ? $x - $l / 2.0 - 0.26 : $x}]
+    set x2 [expr {"right" in $sides ? $x + $l / 2.0 + 0.26 : $x}]
+    rect metal1 $x1 [expr {$y - $sign * ($w / 2.0 + 0.2)}] $x2 [expr {$y - $sign * ($w / 2.0 - 0.35)}]
+}
+
+# Gate contacts of two neighbours of the same width joined under their
+# diffusion contacts
+proc join_gates {first second} {
+    lassign $::fet($first) x1 y w l1
+    lassign $::fet($second) x2 - - l2
+    set gate [lindex [fetpin $first gate] 1]
+    rect metal1 [expr {$x1 + $l1 / 2.0 - 0.1}] [expr {$gate - 0.1}] \
+                [expr {$x2 - $l2 / 2.0 + 0.1}] [expr {$gate + 0.1}]
+}
+
+# Tap ring on the contact centre lines x1 y1 x2 y2, with metal1 along the
+# sides named (l r t b). The kit's ring procedure fills it with its well or
+# substrate and sets the cell's bounding box to its own.
+proc ring {kind x1 y1 x2 y2 sides} {
+    set rules [dict get {
+        nwell {plus_diff_type nsd plus_contact_type nsc sub_type nwell guard_sub_type nwell}
+        psub  {plus_diff_type psd plus_contact_type psc sub_type pwell guard_sub_type pwell}
+    } $kind]
+    foreach side {l r t b} {
+        dict set rules viag$side [expr {$side in $sides ? 100 : 0}]
+    }
+    set cx [grid [expr {($x1 + $x2) / 2.0}]]
+    set cy [grid [expr {($y1 + $y2) / 2.0}]]
+    box values $cx $cy $cx $cy
+    units internal
+    sky130::guard_ring [expr {$x2 - $x1}] [expr {$y2 - $y1}] [dict merge $sky130::ruleset $rules]
+    units microns
+    property FIXED_BBOX ""
+}
+
+# Row of well or substrate contacts on li along y from x1 to x2
+proc tapstrip {kind x1 x2 y} {
+    lassign [dict get {nwell {nsd nsc} psub {psd psc}} $kind] diffusion contact
+    set cx [grid [expr {($x1 + $x2) / 2.0}]]
+    box values $cx [grid $y] $cx [grid $y]
+    units internal
+    sky130::draw_contact [expr {$x2 - $x1}] 0 0 [dict get $sky130::ruleset metal_surround] \
+        [dict get $sky130::ruleset contact_size] $diffusion $contact li horz
+    units microns
+    rect $diffusion [expr {$x1 - 0.12}] [expr {$y - 0.085}] [expr {$x2 + 0.12}] [expr {$y + 0.085}]
+}
+
+# A net's metal1 riser at x through the channels that hold it
+proc riser {net x channels} {
+    set levels {}
+    foreach name $channels {lappend levels [list $::track($name,$net) $name]}
+    set levels [lsort -real -index 0 $levels]
+    set low  [lindex $levels 0 0]
+    set high [lindex $levels end 0]
+    foreach level $levels {
+        lassign $level y name
+        tap $name $net $x [expr {$y == $low ? $high : $low}]
+    }
+}
+
+# Degeneration units of a group in series, the first leaving on one edge
+# and links alternating. Returns the edge and index of the far end.
+proc chain {indices edge} {
+    set other [expr {$edge eq "top" ? "bottom" : "top"}]
+    for {set i 1} {$i < [llength $indices]} {incr i} {
+        link [expr {$i % 2 ? $other : $edge}] [lindex $indices [expr {$i - 1}]] [lindex $indices $i]
+    }
+    return [list [expr {[llength $indices] % 2 ? $other : $edge}] [lindex $indices end]]
+}
+
+# A track reaches out to x, for a port or a landing from above
+proc reach {name net x} {
+    lappend ::taps($name,$net) $x
+}
+
+#==============================================================================
+# error_amp
+#==============================================================================
+
+proc error_amp {} {
+    global unit head ring track
+
+    # Sizes of the amplifier
+    set pair_fingers   8
+    set pair_w         15
+    set pair_l         5
+    set tail_fingers   4
+    set tail_w         9
+    set tail_l         8
+    set load_fingers   2
+    set load_w         8
+    set load_l         4
+    set ncas_fingers   2
+    set ncas_w         7
+    set ncas_l         1
+    set mirror_fingers 2
+    set mirror_w       7
+    set mirror_l       6
+    set pcas_fingers   3
+    set pcas_w         7
+    set pcas_l         2
+    set degeneration   3
+    set enable_nw      0.42
+    set enable_nl      0.5
+    set enable_pw      0.42
+    set enable_pl      1
+    set clamp_w        0.42
+    set clamp_l        0.5
+
+    if {$pair_fingers % 4 || $load_fingers % 2 || $ncas_fingers % 2 || $mirror_fingers % 2
+            || $degeneration % 2 == 0} {
+        error "error_amp: pair fingers must come in fours, load, cascode and mirror fingers\
+               in twos, and degeneration units in odd numbers"
+    }
+    set vss_units [expr {4 * $degeneration + 2}]
+    set vdd_units [expr {2 * $degeneration + 2}]
+    set vss_array [resistor_units $vss_units]
+    set vdd_array [resistor_units $vdd_units nwell]
+    set pair      [device pfet_01v8_lvt w $pair_w l $pair_l guard 0 topc 0 botc 1]
+    set tail      [device pfet_01v8_lvt w $tail_w l $tail_l guard 0 topc 0 botc 1]
+    set load      [device nfet_01v8 w $load_w l $load_l guard 0 topc 0 botc 1]
+    set ncas      [device nfet_01v8 w $ncas_w l $ncas_l guard 0 topc 0 botc 1]
+    set mirror    [device pfet_01v8 w $mirror_w l $mirror_l guard 0 topc 0 botc 1]
+    set pcas      [device pfet_01v8 w $pcas_w l $pcas_l guard 0 topc 0 botc 1]
+    set nenable   [device nfet_01v8 w $enable_nw l $enable_nl guard 0 topc 0 botc 1]
+    set penable   [device pfet_01v8 w $enable_pw l $enable_pl guard 0 topc 0 botc 1]
+    set nclamp    [device nfet_01v8 w $clamp_w l $clamp_l guard 0 topc 0 botc 1]
+    set pclamp    [device pfet_01v8 w $clamp_w l $clamp_l guard 0 topc 0 botc 1]
+    cell error_amp
+
+    #--------------------------------------------------------------------------
+    # Floor plan
+    #--------------------------------------------------------------------------
+
+    # Bottom to top: the NMOS row between its gate channel and the low
+    # channel, then on the left the two resistor arrays standing on the low
+    # channel, and on the right the pair rows in the TAIL well around
+    # channel B, channel C, the tail, mirror and cascode rows in the VDD well
+    # around channels D and E, and the port channel F. Risers on the right
+    # edge join the channels.
+    channel gates 1.0 {VSS DP DN VCN EN ENB}
+    set nmos_w         [expr {max($load_w, $ncas_w)}]
+    set nmos_low       [expr {$track(gates,ENB) + 0.8}]
+    set nmos_y         [expr {$nmos_low + 0.9 + $nmos_w / 2.0}]
+    set nmos_high      [expr {$nmos_y + $nmos_w / 2.0 + 0.8}]
+    channel low        [expr {$nmos_high + 0.8}] \
+                       {VSS NP NN VG PD ENB ENBUF DP DN SLP SCP SLN SCN INP INN}
+
+    # The arrays' lowest metal2 links clear the low channel
+    set array_y        [expr {$track(low,INN) + 46.2}]
+
+    set pair_low       [expr {$track(low,INN) + 0.8}]
+    set pair1_y        [expr {$pair_low + 0.9 + $pair_w / 2.0}]
+    channel B          [expr {$pair1_y + $pair_w / 2.0 + 0.8}] {TAIL DP DN}
+    set pair2_y        [expr {$track(B,DN) + 0.8 + $pair_w / 2.0}]
+    set pair_high      [expr {$pair2_y + $pair_w / 2.0 + 0.9}]
+    channel C          [expr {$pair_high + 0.8}] {INP INN TAIL VDD ENB ENBUF PD}
+    set well_low       [expr {$track(C,PD) + 0.8}]
+    set tail_y         [expr {$well_low + 0.8 + $tail_w / 2.0}]
+    channel D          [expr {$tail_y + $tail_w / 2.0 + 0.9}] {VBP EN ENB ENBUF PD}
+    set mirror_y       [expr {$track(D,PD) + 0.9 + $mirror_w / 2.0}]
+    channel E          [expr {$mirror_y + $mirror_w / 2.0 + 0.8}] {SM1 SM2 VDD PS PO PD VG}
+    set pcas_y         [expr {$track(E,VG) + 0.8 + $pcas_w / 2.0}]
+    set well_high      [expr {$pcas_y + $pcas_w / 2.0 + 0.9}]
+    channel F          [expr {$well_high + 0.8}] {VCP VG INP INN VBP VCN EN VDD}
+
+    # Left to right: the VSS array, the VDD array over its n-well and the
+    # pair and VDD wells, each well 1.27 um clear of the next
+    set left           1.2
+    set vss_half       [expr {($vss_units - 1) / 2.0 * 1.89 + 1.27}]
+    set vdd_half       [expr {($vdd_units - 1) / 2.0 * 1.89 + 1.315}]
+    set vss_x          [expr {$left + $vss_half}]
+    set vdd_x          [expr {$vss_x + $vss_half + 1.3 + $vdd_half}]
+    set column         [expr {$vdd_x + $vdd_half + 1.9}]
+
+    #--------------------------------------------------------------------------
+    # Resistor arrays
+    #--------------------------------------------------------------------------
+
+    # VSS array: dummy, the units of LP OP LN ON in that order and back
+    # again, dummy, so that the four groups share nearly one centroid. Each
+    # group leaves on the bottom for its source, and the far ends, which
+    # come last, are strapped to the dummy and so to the ring.
+    set order D
+    for {set k 0} {$k < $degeneration} {incr k} {
+        lappend order {*}[expr {$k % 2 ? {ON LN OP LP} : {LP OP LN ON}}]
+    }
+    lappend order D
+    resistor_array $vss_array $vss_units $vss_x $array_y 1.27 xrvss
+    set ends {}
+    foreach group {LP OP LN ON} source {SLP SCP SLN SCN} {
+        set indices [lsearch -all $order $group]
+        lassign [chain $indices bottom] edge far
+        tap low $source $unit([lindex $indices 0]) $head(bottom)
+        lappend ends $far
+    }
+    strap $edge [tcl::mathfunc::min {*}$ends] [expr {$vss_units - 1}]
+    tap low VSS [expr {$vss_x - $ring}] $head(bottom)
+
+    # VDD array: dummy, M1 M2 M2 M1 and so on, dummy, the sources on the
+    # top, down over the array to channel E
+    set order D
+    for {set k 0} {$k < $degeneration} {incr k} {
+        lappend order {*}[expr {$k % 2 ? {M2 M1} : {M1 M2}}]
+    }
+    lappend order D
+    resistor_array $vdd_array $vdd_units $vdd_x $array_y 1.315 xrvdd
+    set ends {}
+    foreach group {M1 M2} source {SM1 SM2} {
+        set indices [lsearch -all $order $group]
+        lassign [chain $indices top] edge far
+        tap E $source $unit([lindex $indices 0]) $head(top)
+        lappend ends $far
+    }
+    strap $edge [tcl::mathfunc::min {*}$ends] [expr {$vdd_units - 1}]
+    tap E VDD [expr {$vdd_x + $ring}] $track(E,VDD)
+
+    #--------------------------------------------------------------------------
+    # NMOS row
+    #--------------------------------------------------------------------------
+
+    # Dummy, loads and copies LP OP LN ON ON LN OP LP and so on, dummy; the
+    # cascodes CP CN CN CP; the enable inverter and buffer and the clamps
+    array set count {lp 0 op 0 ln 0 on 0 cp 0 cn 0}
+    set loads [list xmnd1 $load $load_w $load_l]
+    for {set k 0} {$k < $load_fingers} {incr k} {
+        foreach group [expr {$k % 2 ? {on ln op lp} : {lp op ln on}}] {
+            lappend loads xm$group[incr count($group)] $load $load_w $load_l
+        }
+    }
+    lappend loads xmnd2 $load $load_w $load_l
+    set cascodes {}
+    for {set k 0} {$k < $ncas_fingers} {incr k} {
+        foreach group [expr {$k % 2 ? {cn cp} : {cp cn}}] {
+            lappend cascodes xm$group[incr count($group)] $ncas $ncas_w $ncas_l
+        }
+    }
+    set x [expr {[fets [expr {$left + 1.0}] $nmos_y $loads] + 2.0}]
+    set x [expr {[fets $x $nmos_y $cascodes] + 2.0}]
+    set x [fets $x $nmos_y [list xmenn $nenable $enable_nw $enable_nl  xmbfn $nenable $enable_nw $enable_nl \
+                                 xmcdp $nclamp  $clamp_w   $clamp_l    xmcdn $nclamp  $clamp_w   $clamp_l]]
+
+    # Source, drain and gate of each group; the loads are diodes
+    set nets {lp {SLP DP DP} op {SCP NP DP} ln {SLN DN DN} on {SCN NN DN} cp {NP VG VCN} cn {NN PD VCN}}
+    foreach {name device w l} [concat $loads $cascodes] {
+        set group [string range $name 2 3]
+        if {$group eq "nd"} {
+            tie $name {left right}
+            tap low VSS {*}[fetpin $name left]
+            continue
+        }
+        lassign [dict get $nets $group] source drain gate
+        hookup $name low $source $drain gates $gate
+        if {$group in {lp ln}} {tie $name right}
+    }
+    foreach {name drain gate} {xmenn ENB EN  xmbfn ENBUF ENB  xmcdp DP ENB  xmcdn DN ENB} {
+        hookup $name low VSS $drain gates $gate
+    }
+
+    set nmos_right [expr {$x + 1.0}]
+    ring psub $left $nmos_low $nmos_right $nmos_high l
+    tap gates VSS $left [expr {$nmos_low + 0.5}]
+    tap low   VSS $left [expr {$nmos_high - 0.5}]
+
+    #--------------------------------------------------------------------------
+    # Input pair
+    #--------------------------------------------------------------------------
+
+    # Two equal rows of ABBA ABBA and so on between dummies, A on INP and B
+    # on INN, in the pair's own well tied to TAIL. The lower row has its
+    # gates below and the upper row above, and both drain into channel B.
+    array set count {A 0 B 0 D 0}
+    foreach y [list $pair1_y $pair2_y] upside_down {0 1} gates {low C} {
+        set entries [list xmpd[incr count(D)] $pair $pair_w $pair_l]
+        for {set k 0} {$k < $pair_fingers} {incr k} {
+            set side [string index ABBA [expr {$k % 4}]]
+            lappend entries [expr {$side eq "A" ? "xmp" : "xmn"}][incr count($side)] $pair $pair_w $pair_l
+        }
+        lappend entries xmpd[incr count(D)] $pair $pair_w $pair_l
+        set pair_right [fets [expr {$column + 1.0}] $y $entries $upside_down]
+        foreach {name device w l} $entries {
+            if {[string match xmpd* $name]} {
+                tie $name {left right}
+                tap B TAIL {*}[fetpin $name left]
+            } elseif {[string match xmp* $name]} {
+                hookup $name B TAIL DP $gates INP
+            } else {
+                hookup $name B TAIL DN $gates INN
+            }
+        }
+    }
+    set pair_right [expr {$pair_right + 1.0}]
+    ring nwell $column $pair_low $pair_right $pair_high l
+    tapstrip nwell [expr {$column + 0.5}] [expr {$pair_right - 0.5}] [expr {($pair1_y + $pair2_y) / 2.0}]
+    tap B TAIL $column $track(B,TAIL)
+
+    #--------------------------------------------------------------------------
+    # VDD well
+    #--------------------------------------------------------------------------
+
+    # Tail fingers, then the enable inverter, buffer and PD clamp, upside
+    # down so that they drain into channel C
+    set tails {}
+    for {set k 1} {$k <= $tail_fingers} {incr k} {lappend tails xmt$k $tail $tail_w $tail_l}
+    set x [expr {[fets [expr {$column + 1.0}] $tail_y $tails 1] + 2.0}]
+    set tail_right [fets $x $tail_y [list xmenp $penable $enable_pw $enable_pl \
+                                          xmbfp $penable $enable_pw $enable_pl \
+                                          xmcpd $pclamp  $clamp_w   $clamp_l] 1]
+    foreach {name device w l} $tails {hookup $name C VDD TAIL D VBP}
+    foreach {name drain gate} {xmenp ENB EN  xmbfp ENBUF ENB  xmcpd PD ENBUF} {
+        hookup $name C VDD $drain D $gate
+    }
+
+    # Mirror row: dummy, M1 M2 M2 M1 and so on, dummy
+    array set count {1 0 2 0}
+    set mirrors [list xmmd1 $mirror $mirror_w $mirror_l]
+    for {set k 0} {$k < $mirror_fingers} {incr k} {
+        foreach side [expr {$k % 2 ? {2 1} : {1 2}}] {
+            lappend mirrors xmm$side[incr count($side)] $mirror $mirror_w $mirror_l
+        }
+    }
+    lappend mirrors xmmd2 $mirror $mirror_w $mirror_l
+    set mirror_right [fets [expr {$column + 1.0}] $mirror_y $mirrors]
+    foreach {name device w l} $mirrors {
+        set side [string index $name 3]
+        if {$side eq "d"} {
+            tie $name {left right}
+            tap E VDD {*}[fetpin $name left]
+        } else {
+            hookup $name E SM$side [expr {$side == 1 ? "PS" : "PO"}] D PD
+        }
+    }
+
+    # Cascode row K1 K2 K2 K1 and so on, upside down, draining into channel
+    # E with its gates on channel F
+    array set count {1 0 2 0}
+    set cascodes {}
+    for {set k 0} {$k < 2 * $pcas_fingers} {incr k} {
+        set side [string index 1221 [expr {$k % 4}]]
+        lappend cascodes xmk$side[incr count($side)] $pcas $pcas_w $pcas_l
+    }
+    set pcas_right [fets [expr {$column + 1.0}] $pcas_y $cascodes 1]
+    foreach {name device w l} $cascodes {
+        if {[string index $name 3] == 1} {
+            hookup $name E PS PD F VCP
+        } else {
+            hookup $name E PO VG F VCP
+        }
+    }
+
+    # Well contacts across the middle as well, within the latch-up distance
+    # of the mirror row
+    set well_right [expr {max($tail_right, $mirror_right, $pcas_right) + 1.0}]
+    ring nwell $column $well_low $well_right $well_high l
+    set y [expr {($tail_y + $tail_w / 2.0 + $mirror_y - $mirror_w / 2.0) / 2.0}]
+    tapstrip nwell [expr {$column + 0.5}] [expr {$well_right - 0.5}] $y
+    tap E VDD $column $track(E,VDD)
+
+    #--------------------------------------------------------------------------
+    # Risers and ports
+    #--------------------------------------------------------------------------
+
+    set edge [expr {max($nmos_right, $pair_right, $well_right) + 1.0}]
+    set x $edge
+    foreach {net channels} {
+        DP    {low B}      DN    {low B}        TAIL  {B C}
+        INP   {low C F}    INN   {low C F}      PD    {low C D E}
+        VG    {low E F}    ENB   {gates low C D} ENBUF {low C D}
+        EN    {gates D F}  VCN   {gates F}      VBP   {D F}
+        VDD   {C E F}
+    } {
+        riser $net $x $channels
+        set x [expr {$x + 0.5}]
+    }
+
+    # Ports on channel F far enough apart for the top cell's metal3 drops
+    set x [expr {$edge - 8 * 0.8}]
+    foreach net {VCP VG INP INN VBP VCN EN VDD} {
+        reach F $net $x
+        set port($net) $x
+        set x [expr {$x + 0.8}]
+    }
+    reach gates VSS [expr {$left + 0.8}]
+    foreach name {gates low B C D E F} {tracks $name}
+
+    set index 1
+    foreach net {VDD VSS EN INP INN VG VBP VCP VCN} {
+        if {$net eq "VSS"} {
+            pin VSS metal2 [expr {$left + 0.8}] $track(gates,VSS) $index
+        } else {
+            pin $net metal2 $port($net) $track(F,$net) $index
+        }
+        incr index
+    }
+}
+
+#==============================================================================
+# cascode_bias
+#==============================================================================
+
+# Devices turned by 90 degrees, their gate contacts on both sides and their
+# diffusion contacts above and below, left to right from x. An entry is
+# name, device, w, l and 1 when its gates join those of the device before.
+proc turned {x y entries} {
+    set last ""
+    foreach {name device w l joined} $entries {
+        if {$last ne ""} {
+            set x [expr {$x + $last / 2.0 + $w / 2.0 + ($joined ? 1.2 : 1.5)}]
+        } else {
+            set x [expr {$x + $w / 2.0 + 0.32 + 0.115}]
+        }
+        place $device $name $x $y 90
+        set ::fet($name) [list $x $y $w $l 0]
+        if {$joined} {
+            lassign $::fet($previous) px
+            set gate [expr {$w / 2.0 + 0.32}]
+            rect metal1 [expr {$px + $last / 2.0 + 0.32 - 0.115}] [expr {$y - 1.0}] \
+                        [expr {$x - $gate + 0.115}] [expr {$y + 1.0}]
+        }
+        set last $w
+        set previous $name
+    }
+    return [expr {$x + $last / 2.0 + 0.32 + 0.115}]
+}
+
+# Upper or lower diffusion contact of a turned device, or its right gate
+# contact
+proc turnpin {name which} {
+    lassign $::fet($name) x y w l
+    switch $which {
+        top    {return [list $x [expr {$y + $l / 2.0 + 0.145}]]}
+        bottom {return [list $x [expr {$y - $l / 2.0 - 0.145}]]}
+        gate   {return [list [expr {$x + $w / 2.0 + 0.32}] $y]}
+    }
+}
+
+# Upper or lower diffusion contacts of two turned neighbours joined, clear
+# of the gate contacts between them
+proc couple {first second edge} {
+    lassign $::fet($first) x1 y w l
+    lassign $::fet($second) x2
+    set sign [expr {$edge eq "top" ? 1 : -1}]
+    rect metal1 [expr {$x1 - 0.1}] [expr {$y + $sign * ($l / 2.0 + 0.125)}] \
+                [expr {$x2 + 0.1}] [expr {$y + $sign * ($l / 2.0 + 0.4)}]
+}
+
+proc cascode_bias {} {
+    global track
+
+    # Sizes of the bias generator
+    set unit_l       250
+    set rs_units     3
+    set rn_units     12
+    set rc_units     18
+    set rp_units     10
+    set mirror_w     2
+    set mirror_l     8
+    set stack_units  6
+    set stack_w      0.42
+    set stack_l      8
+    set sink_units   8
+    set sink_w       4
+    set sink_l       2
+    set sense_w      8
+    set sense_l      2
+    set kick_w       0.42
+    set kick_l       1
+    set enable_nw    0.42
+    set enable_nl    0.5
+    set enable_pw    0.42
+    set enable_pl    1
+    set clamp_w      0.42
+    set clamp_l      0.5
+    set vc_clamp_w   0.84
+    set vc_cap       16
+    set vcp_cap      10
+    set vcn_cap      10
+
+    if {$sink_units % 4 || $stack_units % 2} {
+        error "cascode_bias: the generator's sink units come in fours and the start-up stack in twos"
+    }
+
+    # Magic extracts a two-finger snake 3.855 um shorter than its fingers
+    set finger  [grid [expr {($unit_l + 3.855) / 2.0}]]
+    set snake   [device res_high_po_0p35 w 0.35 l $finger nx 2 snake 1 guard 0]
+    set pmirror [device pfet_01v8_lvt w $mirror_w l $mirror_l guard 0]
+    set pcopy   [device pfet_01v8 w $mirror_w l $mirror_l guard 0]
+    set stack   [device pfet_01v8 w $stack_w l $stack_l guard 0]
+    set sink    [device nfet_01v8 w $sink_w l $sink_l guard 0 topc 0 botc 1]
+    set sense   [device nfet_01v8 w $sense_w l $sense_l guard 0 topc 0 botc 1]
+    set kick    [device nfet_01v8 w $kick_w l $kick_l guard 0 topc 0 botc 1]
+    set nenable [device nfet_01v8 w $enable_nw l $enable_nl guard 0 topc 0 botc 1]
+    set penable [device pfet_01v8 w $enable_pw l $enable_pl guard 0 topc 0 botc 1]
+    set nclamp  [device nfet_01v8 w $clamp_w l $clamp_l guard 0 topc 0 botc 1]
+    set pclamp  [device pfet_01v8 w $clamp_w l $clamp_l guard 0 topc 0 botc 1]
+    set vcclamp [device pfet_01v8 w $vc_clamp_w l $clamp_l guard 0 topc 0 botc 1]
+    set caps    [list [device cap_mim_m3_1 w $vc_cap l $vc_cap] $vc_cap VC VDD \
+                      [device cap_mim_m3_1 w $vcp_cap l $vcp_cap] $vcp_cap VCP VDD \
+                      [device cap_mim_m3_1 w $vcn_cap l $vcn_cap] $vcn_cap VCN VSS]
+    cell cascode_bias
+
+    #--------------------------------------------------------------------------
+    # Floor plan
+    #--------------------------------------------------------------------------
+
+    # Left to right: the VSS array (RS, RN) on the substrate, the VDD array
+    # (RC, RP) over an n-well at VDD, the transistor block and its risers.
+    # Every unit is a snake of two fingers with both heads on top, and the
+    # arrays' channel T0 runs under the heads over the units' bodies.
+    # Bottom to top in the block: channel T4, the NMOS rows, channels T3 and
+    # T2, the PMOS rows around channel T1. The capacitors lie over the VDD
+    # array under channel T0.
+    set pitch      1.66
+    set units_y    [expr {0.9 + 0.9 + $finger / 2.0}]
+    set heads_y    [expr {$units_y + $finger / 2.0 - 1.08}]
+    set ring_top   [expr {$units_y + $finger / 2.0 + 0.65}]
+    set ring_low   [expr {$units_y - $finger / 2.0 - 0.9}]
+    channel T0     [expr {$heads_y - 1.08 - 0.8 - 9 * 0.8}] {VDD VSS EN RS VCN VBN VBP VC VCPA VCP}
+
+    set well_top   [expr {$track(T0,VDD) - 0.8}]
+    set stack_y    [expr {$well_top - 0.6 - $stack_l / 2.0 - 0.4}]
+    set top        [expr {$stack_y - $stack_l / 2.0 - 0.26 - 0.8}]
+    channel T1     [expr {$top - 8 * 0.8}] {ENB ENBUF VBP VC VCP SUPA VDD SENSE VCN}
+    set small_y    [expr {$track(T1,ENB) - 0.8 - $vc_clamp_w / 2.0 - 0.18}]
+    set well_low   [expr {$small_y - $vc_clamp_w / 2.0 - 0.255 - 0.65}]
+    set top        [expr {$well_low - 0.8}]
+    channel T2     [expr {$top - 6 * 0.8}] {RS VC VSS VBN ENB EN ENBUF}
+    set sub_top  [expr {$track(T2,RS) - 0.8}]
+    set sink_y     [expr {$sub_top - 0.7 - $sink_w / 2.0 - 0.155}]
+    set copy_y     [expr {$sink_y - $sink_w - 1.0}]
+    set top        [expr {$copy_y - $sink_w / 2.0 - 0.155 - 0.8}]
+    channel T3     [expr {$top - 9 * 0.8}] {SENSE VBP ENB ENBUF VCN VBN VSS RS VC VCP}
+    set nmos_y     [expr {$track(T3,SENSE) - 0.8 - $sense_w / 2.0 - 0.155}]
+    set sub_low  [expr {$nmos_y - $sense_w / 2.0 - 0.255 - 0.65}]
+    channel T4     [expr {$sub_low - 0.8 - 3 * 0.8}] {VBN SENSE EN ENB}
+
+    set vss_units  [expr {$rs_units + $rn_units + 2}]
+    set vdd_units  [expr {$rc_units + $rp_units + 2}]
+    set vss_left   1.2
+    set vss_x      [expr {$vss_left + 1.19}]
+    set vss_right  [expr {$vss_x + ($vss_units - 1) * $pitch + 1.19}]
+    set vdd_left   [expr {$vss_right + 1.4}]
+    set vdd_x      [expr {$vdd_left + 1.49}]
+    set vdd_right  [expr {$vdd_x + ($vdd_units - 1) * $pitch + 1.49}]
+    set block      [expr {$vdd_right + 1.9}]
+
+    #--------------------------------------------------------------------------
+    # Resistor arrays
+    #--------------------------------------------------------------------------
+
+    # Strings of units left to right, each unit's right head joined on li
+    # to the next unit's left head. Dummies at both ends and the VSS end of
+    # RS go up to the ring. The units are flattened into the cell: as
+    # instances, Magic writes the resistor implant around their bends with
+    # notches between neighbours, which the rules refuse.
+    foreach {first units kind right strings} [list \
+            $vss_x $vss_units psub  $vss_right [list RS VSS $rs_units VCN VBN $rn_units] \
+            $vdd_x $vdd_units nwell $vdd_right [list VBP VC $rc_units VCPA VCP $rp_units]] {
+        for {set index 0} {$index < $units} {incr index} {
+            set x [expr {$first + $index * $pitch}]
+            place $snake xr$kind$index $x $units_y v
+            select cell xr$kind$index
+            flatten -doinplace
+            select clear
+            set head($index) [list [expr {$x - 0.415}] [expr {$x + 0.415}]]
+        }
+        set index 1
+        foreach {start end count} $strings {
+            set ends [list [lindex $head($index) 0] $start]
+            for {set k 1} {$k < $count} {incr k} {
+                rect li [expr {[lindex $head($index) 1] - 0.175}] [expr {$heads_y + 0.5}] \
+                        [expr {[lindex $head([expr {$index + 1}]) 0] + 0.175}] [expr {$heads_y + 1.0}]
+                incr index
+            }
+            lappend ends [lindex $head($index) 1] $end
+            incr index
+            foreach {x net} $ends {
+                if {$net in {VSS VDD}} {
+                    rect li [expr {$x - 0.175}] $heads_y [expr {$x + 0.175}] $ring_top
+                } else {
+                    rect viali  [expr {$x - 0.085}] [expr {$heads_y - 0.085}] [expr {$x + 0.085}] [expr {$heads_y + 0.085}]
+                    rect metal1 [expr {$x - 0.145}] [expr {$heads_y - 0.3}]   [expr {$x + 0.145}] [expr {$heads_y + 0.3}]
+                    tap T0 $net $x $heads_y
+                }
+            }
+        }
+        foreach index [list 0 [expr {$units - 1}]] {
+            foreach x $head($index) {
+                rect li [expr {$x - 0.175}] $heads_y [expr {$x + 0.175}] $ring_top
+            }
+        }
+        set left [expr {$first - 1.19 - ($kind eq "nwell" ? 0.3 : 0)}]
+        ring $kind $left $ring_low $right $ring_top r
+    }
+    tap T0 VSS $vss_right $track(T0,VSS)
+    tap T0 VDD $vdd_right $track(T0,VDD)
+
+    #--------------------------------------------------------------------------
+    # PMOS rows
+    #--------------------------------------------------------------------------
+
+    # xmpa and xmpb share their gates, xmpa and xmpp are diodes. The start-up
+    # stack snakes through its upper and lower contacts, its gates joined.
+    set entries [list xmpa $pmirror $mirror_w $mirror_l 0  xmpb $pmirror $mirror_w $mirror_l 1 \
+                      xmpp $pcopy   $mirror_w $mirror_l 0]
+    for {set k 1} {$k <= $stack_units} {incr k} {
+        lappend entries xmsw$k $stack $stack_w $stack_l [expr {$k > 1}]
+    }
+    set stack_right [turned [expr {$block + 0.6}] $stack_y $entries]
+
+    foreach {name drain} {xmpa VBP  xmpb VCN  xmpp VCPA} {
+        tap T0 $drain {*}[turnpin $name top]
+        tap T1 VDD    {*}[turnpin $name bottom]
+    }
+    foreach name {xmpa xmpp} {
+        lassign $::fet($name) x y w l
+        rect metal1 [expr {$x - $w / 2.0 - 0.32 - 0.115}] [expr {$y + 1.0}] \
+                    [expr {$x - $w / 2.0 + 0.1}] [expr {$y + $l / 2.0 + 0.26}]
+    }
+    for {set k 1} {$k < $stack_units} {incr k} {
+        couple xmsw$k xmsw[expr {$k + 1}] [expr {$k % 2 ? "top" : "bottom"}]
+    }
+    tap T1 SUPA  {*}[turnpin xmsw1 bottom]
+    tap T1 SENSE {*}[turnpin xmsw$stack_units bottom]
+    tap T1 VCN   {*}[turnpin xmsw$stack_units gate]
+
+    # Start-up enable, enable inverter and buffer, power-down clamps
+    set small_right [fets [expr {$block + 1.0}] $small_y [list \
+        xmsen  $penable $enable_pw  $enable_pl  xmenp  $penable $enable_pw $enable_pl \
+        xmbfp  $penable $enable_pw  $enable_pl  xmcbp  $pclamp  $clamp_w   $clamp_l \
+        xmcvc  $vcclamp $vc_clamp_w $clamp_l    xmcvcp $pclamp  $clamp_w   $clamp_l]]
+    foreach {name drain gate} {xmsen SUPA ENB  xmenp ENB EN  xmbfp ENBUF ENB
+                               xmcbp VBP ENBUF  xmcvc VC ENBUF  xmcvcp VCP ENBUF} {
+        hookup $name T1 VDD $drain T2 $gate
+    }
+    set well_right [expr {max($stack_right + 0.7, $small_right + 1.0)}]
+    ring nwell $block $well_low $well_right $well_top l
+    tap T1 VDD $block $track(T1,VDD)
+
+    #--------------------------------------------------------------------------
+    # NMOS rows
+    #--------------------------------------------------------------------------
+
+    # Two rows of sink units with their gate contacts facing and joined, the
+    # diode xmnb in the middle of the upper row and the VCP copy in the
+    # middle of the lower row, linked between the rows
+    set upper {}
+    set lower {}
+    for {set k 1} {$k <= $sink_units / 2} {incr k} {
+        lappend upper xmna$k $sink $sink_w $sink_l
+        lappend lower xmna[expr {$k + $sink_units / 2}] $sink $sink_w $sink_l
+        if {$k == $sink_units / 4} {
+            lappend upper xmnb $sink $sink_w $sink_l
+            lappend lower xmnp $sink $sink_w $sink_l
+        }
+    }
+    set sink_right [fets [expr {$block + 1.0}] $sink_y $upper]
+    fets [expr {$block + 1.0}] $copy_y $lower 1
+    foreach row [list $upper $lower] channel {T2 T3} {
+        set names [lmap {name device w l} $row {set name}]
+        foreach first [lrange $names 0 end-1] second [lrange $names 1 end] {
+            join_gates $first $second
+        }
+        foreach name $names {
+            switch $name {
+                xmnb    {hookup $name $channel VSS VBN "" ""; tie $name right}
+                xmnp    {hookup $name $channel VSS VCP "" ""}
+                default {hookup $name $channel RS  VC  "" ""}
+            }
+        }
+    }
+    lassign $::fet(xmnb) x
+    rect metal1 [expr {$x - 0.3}] [expr {$copy_y + $sink_w / 2.0}] \
+                [expr {$x + 0.3}] [expr {$sink_y - $sink_w / 2.0}]
+
+    # Start-up sense and kick, enable inverter and buffer, clamps
+    set nmos_right [fets [expr {$block + 1.0}] $nmos_y [list \
+        xmsns  $sense   $sense_w   $sense_l    xmkick $kick    $kick_w    $kick_l \
+        xmenn  $nenable $enable_nw $enable_nl  xmbfn  $nenable $enable_nw $enable_nl \
+        xmcvcn $nclamp  $clamp_w   $clamp_l    xmcvbn $nclamp  $clamp_w   $clamp_l \
+        xmcsns $nclamp  $clamp_w   $clamp_l]]
+    foreach {name drain gate} {xmsns SENSE VBN  xmkick VBP SENSE  xmenn ENB EN  xmbfn ENBUF ENB
+                               xmcvcn VCN ENB  xmcvbn VBN ENB  xmcsns SENSE ENB} {
+        hookup $name T3 VSS $drain T4 $gate
+    }
+    set nmos_edge [expr {max($sink_right, $nmos_right) + 1.0}]
+    ring psub $block $sub_low $nmos_edge $sub_top l
+    tap T3 VSS $block $track(T3,VSS)
+
+    #--------------------------------------------------------------------------
+    # Capacitors
+    #--------------------------------------------------------------------------
+
+    # Over the VDD array, their tops under channel T0. The bottom plate
+    # (metal3) rises from its right margin, the top plate (metal4) from its
+    # centre to a metal3 landing above the plate.
+    set x     [expr {$vdd_left + 1.0}]
+    set land  [expr {$track(T0,VDD) - 0.8}]
+    foreach {cap side top bottom} $caps {
+        set cx [expr {$x + $side / 2.0 + 0.93}]
+        set cy [expr {$land - 1.5 - $side / 2.0 - 0.2}]
+        getcell $cap child 0 0 parent [grid $cx] [grid $cy]
+        identify xc[string tolower $top]
+        set margin [expr {$cx + $side / 2.0 + 0.5}]
+        rect metal3 [expr {$margin - 0.2}] [expr {$cy + $side / 2.0}] [expr {$margin + 0.2}] $track(T0,$bottom)
+        via2 $margin $track(T0,$bottom)
+        reach T0 $bottom $margin
+        rect metal4 [expr {$cx - 0.5}] [expr {$cy + $side / 2.0 - 0.5}] [expr {$cx + 0.5}] [expr {$land + 0.2}]
+        via3 $cx $land
+        rect metal3 [expr {$cx - 0.2}] $land [expr {$cx + 0.2}] $track(T0,$top)
+        via2 $cx $track(T0,$top)
+        reach T0 $top $cx
+        set x [expr {$x + $side + 1.86 + 1.2}]
+    }
+
+    #--------------------------------------------------------------------------
+    # Risers and ports
+    #--------------------------------------------------------------------------
+
+    set x [expr {max($well_right, $nmos_edge) + 1.0}]
+    foreach {net channels} {
+        RS    {T0 T2 T3}     VSS   {T0 T2 T3}     VDD   {T0 T1}
+        EN    {T0 T2 T4}     VCN   {T0 T1 T3}     VBN   {T0 T2 T3 T4}
+        VBP   {T0 T1 T3}     VC    {T0 T1 T2 T3}  VCP   {T0 T1 T3}
+        SENSE {T1 T3 T4}     ENB   {T1 T2 T3 T4}  ENBUF {T1 T2 T3}
+    } {
+        riser $net $x $channels
+        set x [expr {$x + 0.5}]
+    }
+
+    # Ports on the right edge, on the tracks of channel T0
+    set edge [expr {$x + 0.5}]
+    foreach net {VDD VSS EN VC VBP VCP VCN} {reach T0 $net $edge}
+    foreach name {T0 T1 T2 T3 T4} {tracks $name}
+    set index 1
+    foreach net {VDD VSS EN VC VBP VCP VCN} {
+        pin $net metal2 $edge $track(T0,$net) $index
+        incr index
+    }
+}
+
+#==============================================================================
 # teal_anchor
 #==============================================================================
 
@@ -874,14 +1668,15 @@ proc drop {port x y} {
 # and down, so that they cross each other freely.
 proc teal_anchor {} {
 
-    # Room on the left for cascode_bias, error_amp and startup at the
-    # core's height, from an estimate of their devices (about 10000, 9000
-    # and 1500 um2)
-    set room   150.0
-    set rail   2.0
-    set margin 4.0
-    set spine  6.0
-    set gap    8.0
+    # Room for the start-up between the bias and the amplifier, which it
+    # joins on VG, VX, VBP and EN once it is drawn
+    set startup 25.0
+    set rail    2.0
+    set margin  4.0
+    set spine   8.0
+    set gap     8.0
+    set bias_box [cellbox cascode_bias]
+    set amp_box  [cellbox error_amp]
     set core_box [cellbox bandgap_core]
     set trim_box [cellbox trim_array]
     cell teal_anchor
@@ -890,10 +1685,27 @@ proc teal_anchor {} {
     # Blocks
     #--------------------------------------------------------------------------
 
+    # The bias at the core's height with its ports on its right edge, its
+    # drops, the start-up room and the amplifier under the channel band, the
+    # spine, the core and the trim array
+    lassign $bias_box x1 y1 x2 y2
+    set bias_x [expr {1.0 - $x1}]
+    set bias_y [expr {$margin - $y1}]
+    set drops  [expr {$bias_x + $x2}]
+    getcell cascode_bias child 0 0 parent [grid $bias_x] [grid $bias_y]
+    identify xbias
+    set room   [expr {$drops + 7 * 0.8 + 1.0}]
+
+    lassign $amp_box x1 y1 x2 y2
+    set amp_x  [expr {$room + $startup - $x1}]
+    set amp_y  [expr {$margin - $y1}]
+    set left   [expr {$amp_x + $x2 + $spine}]
+    getcell error_amp child 0 0 parent [grid $amp_x] [grid $amp_y]
+    identify xamp
+
     lassign $core_box x1 y1 x2 y2
-    set core_x [expr {$room + $spine - $x1}]
+    set core_x [expr {$left - $x1}]
     set core_y [expr {$margin - $y1}]
-    set left   [expr {$room + $spine}]
     set middle [expr {$core_x + $x2}]
     set top    [expr {$core_y + $y2 + $margin}]
     getcell bandgap_core child 0 0 parent [grid $core_x] [grid $core_y]
@@ -906,6 +1718,12 @@ proc teal_anchor {} {
     getcell trim_array child 0 0 parent [grid $trim_x] [grid $trim_y]
     identify xtrim
 
+    foreach net {VDD VSS EN VC VBP VCP VCN} {
+        set bias($net) [pinof cascode_bias $bias_x $bias_y 0 $net]
+    }
+    foreach net {VDD VSS EN INP INN VG VBP VCP VCN} {
+        set amp($net) [pinof error_amp $amp_x $amp_y 0 $net]
+    }
     foreach net {VDD VSS EN VG VC INP INN IOUT VX} {
         set core($net) [pinof bandgap_core $core_x $core_y 0 $net]
     }
@@ -925,13 +1743,74 @@ proc teal_anchor {} {
     foreach {port x y} [list $core(VDD) [expr {$left - 1.5}]   $high \
                              $core(VSS) [expr {$left - 2.5}]   $low \
                              $trim(VDD) [expr {$middle + 2.0}] $high \
-                             $trim(VSS) [expr {$middle + 3.0}] $low] {
+                             $trim(VSS) [expr {$middle + 3.0}] $low \
+                             $bias(VDD) [expr {$drops + 0.8}]  $high \
+                             $bias(VSS) [expr {$drops + 1.6}]  $low] {
         drop $port $x $y
+        via3 $x $y
+    }
+    foreach {net y} [list VDD $high VSS $low] {
+        lassign $amp($net) x y0
+        via2 $x $y0
+        wire metal3 $x $y0 $x $y
         via3 $x $y
     }
 
     #--------------------------------------------------------------------------
-    # Nets between the blocks
+    # Channel band
+    #--------------------------------------------------------------------------
+
+    # Metal2 tracks over the start-up room and the amplifier, above the
+    # bias ports. The bias drops to them right of its edge, the amplifier
+    # rises from its ports and the core's ports reach them up the spine.
+    set band 0.0
+    foreach net {VDD VSS EN VC VBP VCP VCN} {set band [expr {max($band, [lindex $bias($net) 1])}]}
+    set band [expr {max($band, $amp_y + [lindex $amp_box 3]) + 1.2}]
+    set y $band
+    foreach net {VX VG INN INP VC VCN VCP VBP EN} {
+        set lane($net) $y
+        set reach($net) {}
+        set y [expr {$y + 0.8}]
+    }
+
+    set x [expr {$drops + 2.4}]
+    foreach net {EN VC VBP VCP VCN} {
+        drop $bias($net) $x $lane($net)
+        via2 $x $lane($net)
+        lappend reach($net) $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach net {EN INP INN VG VBP VCP VCN} {
+        lassign $amp($net) x y
+        via2 $x $y
+        wire metal3 $x $y $x $lane($net)
+        via2 $x $lane($net)
+        lappend reach($net) $x
+    }
+    foreach net {VG VC INP INN VX} offset {4.3 5.1 5.9 6.7 7.5} {
+        set x [expr {$left - $offset}]
+        drop $core($net) $x $lane($net)
+        via2 $x $lane($net)
+        lappend reach($net) $x
+    }
+
+    # EN comes in at the bottom edge and goes up the spine past the core
+    set x [expr {$left - 3.5}]
+    drop $core(EN) $x 0
+    wire metal3 $x [lindex $core(EN) 1] $x $lane(EN)
+    via2 $x $lane(EN)
+    lappend reach(EN) $x
+
+    # Nets of the start-up reach across its room
+    foreach net {VG VX VBP EN} {lappend reach($net) $room}
+
+    foreach net {VX VG INN INP VC VCN VCP VBP EN} {
+        set xs [lsort -real $reach($net)]
+        wire metal2 [expr {[lindex $xs 0] - 0.2}] $lane($net) [expr {[lindex $xs end] + 0.2}] $lane($net)
+    }
+
+    #--------------------------------------------------------------------------
+    # VREF
     #--------------------------------------------------------------------------
 
     # IOUT of the core is VREF, up the gap to the top of the trim string and
@@ -943,17 +1822,10 @@ proc teal_anchor {} {
     wire metal2 $x $yv $xv $yv
     via $xv $yv
 
-    # Nets of the blocks not drawn yet end at the edge of their room
-    foreach net {VG VC INP INN VX} {
-        lassign $core($net) x y
-        wire metal2 $room $y $x $y
-    }
-
     #--------------------------------------------------------------------------
     # Ports
     #--------------------------------------------------------------------------
 
-    drop $core(EN) [expr {$left - 3.5}] 0
     set x [expr {$middle + 7.0}]
     foreach net {TRIM0 TRIM1 TRIM2 TRIM3} {
         drop $trim($net) $x 0
@@ -978,6 +1850,8 @@ proc teal_anchor {} {
 if {[catch {
     trim_array
     bandgap_core
+    error_amp
+    cascode_bias
     teal_anchor
     writeall force {*}$written
 } message]} {
