@@ -1368,8 +1368,9 @@ proc cascode_bias {} {
         error "cascode_bias: the generator's sink units come in fours and the start-up stack in twos"
     }
 
-    # Magic extracts a two-finger snake 3.855 um shorter than its fingers
-    set finger  [grid [expr {($unit_l + 3.855) / 2.0}]]
+    # Magic extracts a two-finger snake 4.03 um shorter than its fingers.
+    # A finger off the 10 nm grid puts a jog in the bend, 0.17 um longer.
+    set finger  [expr {round(($unit_l + 4.03) * 50) / 100.0}]
     set snake   [device res_high_po_0p35 w 0.35 l $finger nx 2 snake 1 guard 0]
     set pmirror [device pfet_01v8_lvt w $mirror_w l $mirror_l guard 0]
     set pcopy   [device pfet_01v8 w $mirror_w l $mirror_l guard 0]
