@@ -28,18 +28,18 @@ xdut     vdd 0 en t0 t1 t2 t3 vref teal_anchor
 cload    vref 0 1p
 
 * The core also balances with no current, so the operating point is
-* steered onto the working state. The branch current and VREF are printed
-* to show that the small-signal analysis ran about that state.
+* steered onto the working state. VX and VREF are printed to show that the
+* small-signal analysis ran about that state.
 .nodeset v(xdut.vg)={vdd-0.7} v(xdut.vx)=0.7 v(xdut.xcore.y)=0.7 v(vref)=0.6
 
 .control
 set num_threads=1
-save v(vref)
+save v(vref) v(xdut.vx)
 
 op
-let branch_ua = abs(@m.xdut.xcore.xm1c.msky130_fd_pr__pfet_01v8_lvt[id])*1e6
+let vx_op_mv   = v(xdut.vx)*1e3
 let vref_op_mv = v(vref)*1e3
-print branch_ua vref_op_mv
+print vx_op_mv vref_op_mv
 
 ac dec 20 1 1meg
 let psr_db = db(v(vref))

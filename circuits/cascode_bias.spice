@@ -125,14 +125,4 @@ xmcvcn VCN    ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0
 xmcvbn VBN    ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
 xmcsns SENSE  ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ keeps the kick off in power-down
 
-*------------------------------------------------------------------------------
-* Estimated wire load, removed once drawn
-*------------------------------------------------------------------------------
-* VC runs about 150 um to the core cascodes, VBP to the amplifier tail and
-* the start-up, VCP and VCN about 100 um to the amplifier output stage
-cwvc   VC     VSS   30f
-cwvbp  VBP    VSS   30f
-cwvcp  VCP    VSS   20f
-cwvcn  VCN    VSS   20f
-
 .ends cascode_bias

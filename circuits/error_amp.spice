@@ -117,9 +117,4 @@ xmcpd  PD     ENBUF  VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0
 xmcdp  DP     ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
 xmcdn  DN     ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
 
-*------------------------------------------------------------------------------
-* Estimated well load, removed once drawn
-*------------------------------------------------------------------------------
-cwtail TAIL   VSS    150f
-
 .ends error_amp

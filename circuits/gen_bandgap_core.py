@@ -32,7 +32,6 @@ MIRROR_W       = 8
 MIRROR_L       = 20
 
 CC_PLATES = 2          # parallel mim plates, 25 x 25 um each
-WIRE_FF   = {"VX": 20, "Y": 20, "VG": 40, "INP": 10, "INN": 10}
 
 OUTPUT = Path(__file__).resolve().parent / "bandgap_core.spice"
 
@@ -113,11 +112,6 @@ def netlist():
     lines.append(mos("xmenp", "ENBUF", "ENB", "VDD", "VDD", PFET, 0.42, 1, "L=1 cuts off-state leakage at 85 C"))
     lines.append(mos("xmclamp", "VG", "ENBUF", "VDD", "VDD", PFET, 2, 1,
                      "L=1 keeps hot leakage into VG near 1 pA"))
-    lines.append("")
-
-    lines += ruled("Estimated wire load, removed once drawn")
-    for net, femto in WIRE_FF.items():
-        lines.append(f"{'cw' + net.lower():<8} {net:<5} VSS   {femto}f")
     lines.append("")
 
     lines.append(".ends bandgap_core")
