@@ -15,14 +15,17 @@ rsupply VDD_SRC VDD   1
 *------------------------------------------------------------------------------
 * Enable schedule
 *------------------------------------------------------------------------------
-* Power-down for 5 us first, then five wakes 50 us apart. The power-downs
-* ahead of wakes 2 to 5 last 0.3, 0.2, 1 and 10 us.
+* Power-down for 5 us first, then six wakes 50 us apart. The power-downs
+* ahead of wakes 2 to 5 last 0.3, 0.2, 1 and 10 us, and wake 6 follows a
+* 20 ns glitch low. The last 2 us of the 10 us power-down give the idle
+* current.
 ven    EN_SRC  0  pwl(0 0  5u 0  5.005u {vdd}
 +                    55u {vdd}   55.005u 0   55.3u 0   55.305u {vdd}
 +                    105.3u {vdd}  105.305u 0  105.5u 0  105.505u {vdd}
 +                    155.5u {vdd}  155.505u 0  156.5u 0  156.505u {vdd}
 +                    206.5u {vdd}  206.505u 0  216.5u 0  216.505u {vdd}
-+                    264.5u {vdd}  264.505u 0)
++                    266.5u {vdd}  266.505u 0  266.52u 0  266.525u {vdd}
++                    316.5u {vdd}  316.505u 0)
 ren    EN_SRC  EN    1k
 
 *------------------------------------------------------------------------------
@@ -62,7 +65,7 @@ aseq_out [ready_d] [READY]                   seq_out
 .control
 set num_threads=1
 save v(VDD) v(EN) v(READY) v(VREF) i(vsupply)
-tran 50n 265u
+tran 50n 317u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(VDD) v(EN) v(READY) v(VREF) i(vsupply)

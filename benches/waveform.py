@@ -130,6 +130,12 @@ def peak_deviation(time, values, reference, start, stop):
     return max(abs(value - reference) for _, value in points)
 
 
+def highest(time, values, start, stop):
+    """Highest value inside the window."""
+    points = _window(time, values, start, stop)
+    return max(value for _, value in points)
+
+
 #------------------------------------------------------------------------------
 # Edges and settling
 #------------------------------------------------------------------------------
@@ -212,6 +218,11 @@ FINAL_WINDOW = (3e-6, 1e-6)
 SETTLE_BAND = 0.01
 IDD_WINDOW = (10e-6, 2e-6)
 
+# Idle current over 2 us, ending 0.1 us before EN rises again so that the
+# edge's displacement current stays out, in the longest power-down that
+# follows a wake.
+IDD_OFF_WINDOW = (2.1e-6, 0.1e-6)
+
 
 def _final(time, vref, stop):
     return mean(time, vref, stop - FINAL_WINDOW[0], stop - FINAL_WINDOW[1])
@@ -226,9 +237,24 @@ def _ready_error(time, ready, vref, half, start, stop, what):
     return rise, final, error
 
 
+def _idle_current(time, supply, rises, falls):
+    gaps = []
+    for fall in falls:
+        wake = next((rise for rise in rises if rise > fall), None)
+        if wake is not None and any(rise < fall for rise in rises):
+            gaps.append((fall, wake))
+    if not gaps:
+        raise MeasureError("no power-down between two wakes")
+    fall, wake = max(gaps, key=lambda gap: gap[1] - gap[0])
+    if wake - fall <= IDD_OFF_WINDOW[0]:
+        raise MeasureError(f"longest power-down is {1e6 * (wake - fall):.3g} us, too short for the idle current")
+    return -mean(time, supply, wake - IDD_OFF_WINDOW[0], wake - IDD_OFF_WINDOW[1])
+
+
 def wake_figures(folder):
     table = read_table(Path(folder) / "wake.txt", ["v(vdd)", "v(en)", "v(ready)", "v(vref)", "i(vsupply)"])
     time, en, ready, vref = table["time"], table["v(en)"], table["v(ready)"], table["v(vref)"]
+    supply = table["i(vsupply)"]
     half = table["v(vdd)"][0] / 2
     if half <= 0:
         raise MeasureError("VDD is not up at the start of the run")
@@ -238,24 +264,27 @@ def wake_figures(folder):
     if not rises:
         raise MeasureError("EN never rose")
 
-    ready_times, errors, finals, windows = [], [], [], []
+    ready_times, errors, finals, settles, peaks = [], [], [], [], []
     for number, start in enumerate(rises, start=1):
         stop = next((fall for fall in falls if fall > start), time[-1])
         rise, final, error = _ready_error(time, ready, vref, half, start, stop, f"wake {number}")
+        settled = settle_time(time, vref, final, SETTLE_BAND, start, stop - FINAL_WINDOW[1])
         ready_times.append(1e6 * (rise - start))
         errors.append(error)
         finals.append(final)
-        windows.append((start, stop))
+        settles.append(1e6 * (settled - start))
+        peaks.append(1e3 * highest(time, vref, start, stop))
 
-    start, stop = windows[0]
-    settled = settle_time(time, vref, finals[0], SETTLE_BAND, start, stop - FINAL_WINDOW[1])
-    supply = mean(time, table["i(vsupply)"], stop - IDD_WINDOW[0], stop - IDD_WINDOW[1])
+    stop = next((fall for fall in falls if fall > rises[0]), time[-1])
+    active = mean(time, supply, stop - IDD_WINDOW[0], stop - IDD_WINDOW[1])
     return {
         "t_ready_us": ready_times,
         "vref_at_ready_err_pct": errors,
         "vref_mv": 1e3 * finals[0],
-        "t_settle_us": 1e6 * (settled - start),
-        "idd_ua": -1e6 * supply,
+        "t_settle_us": settles,
+        "vref_peak_mv": peaks,
+        "idd_ua": -1e6 * active,
+        "idd_off_na": 1e9 * _idle_current(time, supply, rises, falls),
     }
 
 
@@ -270,10 +299,13 @@ def power_on_figures(folder):
     if early is not None and early < release:
         raise MeasureError("READY rose before RST_N released")
     rise, final, error = _ready_error(time, ready, vref, half, release, time[-1], "the power-on run")
+
+    # RST_N releases as the ramp ends, so the peak is taken from there
     return {
         "vref_mv": 1e3 * final,
         "t_ready_us": 1e6 * (rise - release),
         "vref_at_ready_err_pct": error,
+        "vref_peak_mv": 1e3 * highest(time, vref, release, time[-1]),
     }
 
 

@@ -181,8 +181,17 @@ class Benches(unittest.TestCase):
 # Wake and power-on
 #------------------------------------------------------------------------------
 
-def wake_table(ready_delays, power_downs, tau=3e-6, settled=0.6, gap=50e-6):
-    """EN, READY and VREF of a macro that settles exponentially after EN."""
+def wake_table(ready_delays, power_downs, tau=3e-6, settled=0.6, gap=50e-6,
+               bumps=None, idle=None):
+    """EN, READY and VREF of a macro that settles exponentially after EN.
+
+    tau may be one value or one per wake. bumps gives, for each wake, a list
+    of (delay, height) pulses of 1 us added to VREF. idle gives the supply
+    current of each power-down that follows a wake, 1 nA by default.
+    """
+    taus = tau if isinstance(tau, list) else [tau] * len(ready_delays)
+    bumps = bumps or [[] for _ in ready_delays]
+    idle = idle or [1e-9] * len(power_downs)
     edges, instant = [], 5e-6
     for number, delay in enumerate(ready_delays):
         edges.append((instant, instant + gap))
@@ -193,27 +202,35 @@ def wake_table(ready_delays, power_downs, tau=3e-6, settled=0.6, gap=50e-6):
     for t in time:
         wake = next((index for index, (rise, fall) in enumerate(edges) if rise <= t < fall), None)
         if wake is None:
+            after = [index for index, (rise, fall) in enumerate(edges) if fall <= t]
             en.append(0.0)
             ready.append(0.0)
             vref.append(0.0)
-            supply.append(-1e-9)
+            supply.append(-idle[after[-1]] if after and after[-1] < len(idle) else -1e-9)
             continue
         rise = edges[wake][0]
+        level = settled * (1 - math.exp(-(t - rise) / taus[wake]))
+        for delay, height in bumps[wake]:
+            if rise + delay <= t < rise + delay + 1e-6:
+                level += height
         en.append(1.8)
         ready.append(1.8 if t >= rise + ready_delays[wake] else 0.0)
-        vref.append(settled * (1 - math.exp(-(t - rise) / tau)))
+        vref.append(level)
         supply.append(-6e-6)
     return {"time": time, "v(vdd)": [1.8] * len(time), "v(en)": en, "v(ready)": ready,
             "v(vref)": vref, "i(vsupply)": supply}
 
 
+def wake_figures_of(columns):
+    with tempfile.TemporaryDirectory() as folder:
+        write_table(folder, "wake.txt", columns)
+        return waveform.wake_figures(folder)
+
+
 class Wake(unittest.TestCase):
 
     def test_known_wakes(self):
-        columns = wake_table([32e-6, 10e-6, 33e-6], [0.3e-6, 1e-6])
-        with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "wake.txt", columns)
-            figures = waveform.wake_figures(folder)
+        figures = wake_figures_of(wake_table([32e-6, 10e-6, 33e-6], [0.3e-6, 10e-6]))
         self.assertEqual(len(figures["t_ready_us"]), 3)
         for measured, expected in zip(figures["t_ready_us"], [32, 10, 33]):
             self.assertAlmostEqual(measured, expected, delta=0.06)
@@ -221,33 +238,70 @@ class Wake(unittest.TestCase):
         self.assertAlmostEqual(figures["vref_at_ready_err_pct"][1], 100 * math.exp(-10 / 3), delta=0.05)
         self.assertLess(figures["vref_at_ready_err_pct"][0], 0.01)
         self.assertAlmostEqual(figures["vref_mv"], 600.0, delta=0.01)
-        self.assertAlmostEqual(figures["t_settle_us"], 3 * math.log(100), delta=0.06)
         self.assertAlmostEqual(figures["idd_ua"], 6.0, delta=1e-6)
 
+    def test_settling_of_every_wake(self):
+        figures = wake_figures_of(wake_table([32e-6, 32e-6, 32e-6], [0.3e-6, 10e-6], tau=[3e-6, 1e-6, 4e-6]))
+        self.assertEqual(len(figures["t_settle_us"]), 3)
+        for measured, tau in zip(figures["t_settle_us"], [3, 1, 4]):
+            self.assertAlmostEqual(measured, tau * math.log(100), delta=0.06)
+
+    def test_settling_counts_a_late_excursion(self):
+        # A 1% band around 600 mV is 6 mV wide, so a 10 mV pulse at 20 us
+        # holds the wake outside until 21 us.
+        figures = wake_figures_of(wake_table([32e-6, 32e-6], [10e-6], tau=1e-6, bumps=[[], [(20e-6, 0.01)]]))
+        self.assertAlmostEqual(figures["t_settle_us"][0], math.log(100), delta=0.06)
+        self.assertAlmostEqual(figures["t_settle_us"][1], 21.0, delta=0.06)
+
+    def test_peak_of_every_wake(self):
+        bumps = [[(25e-6, 0.05)], [], [(20e-6, 0.012)]]
+        figures = wake_figures_of(wake_table([32e-6, 32e-6, 32e-6], [0.3e-6, 10e-6], bumps=bumps))
+        self.assertEqual(len(figures["vref_peak_mv"]), 3)
+        for measured, expected in zip(figures["vref_peak_mv"], [650, 600, 612]):
+            self.assertAlmostEqual(measured, expected, delta=1.0)
+
+    def test_highest_of_two_pulses_either_order(self):
+        for bumps in ([(20e-6, 0.05), (30e-6, 0.02)], [(20e-6, 0.02), (30e-6, 0.05)]):
+            figures = wake_figures_of(wake_table([32e-6, 32e-6], [10e-6], bumps=[bumps, []]))
+            self.assertAlmostEqual(figures["vref_peak_mv"][0], 650.0, delta=1.0)
+
+    def test_idle_current_of_longest_power_down_either_order(self):
+        for power_downs, idle in (([10e-6, 3e-6], [15e-9, 40e-9]), ([3e-6, 10e-6], [40e-9, 15e-9])):
+            columns = wake_table([32e-6, 32e-6, 32e-6], power_downs, idle=idle)
+            self.assertAlmostEqual(wake_figures_of(columns)["idd_off_na"], 15.0, delta=1e-3)
+
+    def test_no_long_power_down_fails(self):
+        columns = wake_table([32e-6, 32e-6], [1e-6])
+        with self.assertRaises(waveform.MeasureError):
+            wake_figures_of(columns)
+
     def test_ready_that_never_rises_fails(self):
-        columns = wake_table([32e-6, 60e-6], [1e-6])
-        with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "wake.txt", columns)
-            with self.assertRaises(waveform.MeasureError):
-                waveform.wake_figures(folder)
+        columns = wake_table([32e-6, 60e-6], [10e-6])
+        with self.assertRaises(waveform.MeasureError):
+            wake_figures_of(columns)
 
     def test_missing_current_fails(self):
-        columns = wake_table([32e-6], [])
+        columns = wake_table([32e-6, 32e-6], [10e-6])
         del columns["i(vsupply)"]
-        with tempfile.TemporaryDirectory() as folder:
-            write_table(folder, "wake.txt", columns)
-            with self.assertRaises(waveform.MeasureError):
-                waveform.wake_figures(folder)
+        with self.assertRaises(waveform.MeasureError):
+            wake_figures_of(columns)
 
 
-def power_on_table(release, ready_at, tau=4e-6, stop=80e-6):
+def power_on_table(release, ready_at, tau=4e-6, stop=80e-6, bumps=()):
     time = [step * 50e-9 for step in range(int(stop / 50e-9) + 1)]
+    vref = []
+    for t in time:
+        level = 0.6 * (1 - math.exp(-t / tau))
+        for start, height in bumps:
+            if start <= t < start + 1e-6:
+                level += height
+        vref.append(level)
     return {
         "time": time,
         "v(vdd)": [min(1.8, 1.8 * t / release) for t in time],
         "v(rst_n)": [1.8 if t >= release else 0.0 for t in time],
         "v(ready)": [1.8 if t >= ready_at else 0.0 for t in time],
-        "v(vref)": [0.6 * (1 - math.exp(-t / tau)) for t in time],
+        "v(vref)": vref,
     }
 
 
@@ -266,6 +320,20 @@ class PowerOn(unittest.TestCase):
             write_table(folder, "power_on.txt", power_on_table(1e-6, 5e-6))
             figures = waveform.power_on_figures(folder)
         self.assertAlmostEqual(figures["vref_at_ready_err_pct"], 100 * math.exp(-5 / 4), delta=0.3)
+
+    def test_peak_after_the_ramp_only(self):
+        # The 0.9 V pulse ends before the ramp does and must not count
+        columns = power_on_table(10e-6, 50e-6, tau=1e-6, bumps=[(5e-6, 0.9), (40e-6, 0.03)])
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "power_on.txt", columns)
+            figures = waveform.power_on_figures(folder)
+        self.assertAlmostEqual(figures["vref_peak_mv"], 630.0, delta=0.1)
+
+    def test_peak_without_pulse_is_the_final_value(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write_table(folder, "power_on.txt", power_on_table(1e-6, 21e-6))
+            figures = waveform.power_on_figures(folder)
+        self.assertAlmostEqual(figures["vref_peak_mv"], 600.0, delta=0.01)
 
     def test_ready_before_reset_release_fails(self):
         with tempfile.TemporaryDirectory() as folder:
