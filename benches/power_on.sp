@@ -60,6 +60,9 @@ save v(VDD) v(RST_N) v(READY) v(VREF)
 run
 set wr_singlescale
 set wr_vecnames
+* Steps at the EN and ramp edges can be far below 1 ps, which ten digits
+* print as equal times, so the table gets sixteen.
+set numdgt=15
 wrdata power_on.txt v(VDD) v(RST_N) v(READY) v(VREF)
 .endc
 

@@ -68,6 +68,9 @@ save v(VDD) v(EN) v(READY) v(VREF) i(vsupply)
 tran 50n 317u
 set wr_singlescale
 set wr_vecnames
+* Steps at the EN and ramp edges can be far below 1 ps, which ten digits
+* print as equal times, so the table gets sixteen.
+set numdgt=15
 wrdata wake.txt v(VDD) v(EN) v(READY) v(VREF) i(vsupply)
 .endc
 
