@@ -18,3 +18,7 @@ Fix. A scaled copy of the mirror current is taken from the pull gate, so
 the pull fades as the branch current nears its final value. A limiter of
 four long pfet_01v8 devices in series bounds the feed to about twice its
 normal value, and the release signal shorts the pull gate to VSS.
+
+The copy and the limiter did not stop the core from running far above its
+final current, and the pull-down was later replaced by a replica clamp (see
+the note VREF far above 600 mV on every wake).
