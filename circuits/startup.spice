@@ -28,12 +28,9 @@ xmhln  HOLD    HOLDB   VSS     VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  a
 *------------------------------------------------------------------------------
 * Three bias units in series give about a twentieth of the X-side pnp
 * current, so REPLICA sits near VEB - VT*ln(20) and tracks VEB over corners.
-* SHIFT lies one NMOS gate-source voltage above it and biases the clamp
-* reference.
 xmrep1 STACK1  VBP     VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
 xmrep2 STACK2  VBP     STACK1  VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
-xmrep3 SHIFT   VBP     STACK2  VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
-xmshft SHIFT   SHIFT   REPLICA VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
+xmrep3 REPLICA VBP     STACK2  VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
 xqrep  VSS     VSS     REPLICA       sky130_fd_pr__pnp_05v5_W3p40L3p40                                                              $ same device as Q2
 
 *------------------------------------------------------------------------------
@@ -41,7 +38,9 @@ xqrep  VSS     VSS     REPLICA       sky130_fd_pr__pnp_05v5_W3p40L3p40          
 *------------------------------------------------------------------------------
 * The NMOS mirror sinks two thirds of the replica-side current, so the
 * comparator holds the start-up on when VX and REPLICA are equal (both at
-* 0 V after a long power-down) and releases about 15 mV above REPLICA.
+* 0 V after a long power-down) and releases about 15 mV above REPLICA. Once
+* released, a third unit takes the threshold back to REPLICA, which gives
+* about 15 mV of hysteresis.
 xmtail TAIL    VBP     VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit, 100 nA
 xmvx   DECIDE  VX      TAIL    TAIL  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ wide for low VSG headroom
 xmvr   MIRROR  REPLICA TAIL    TAIL  sky130_fd_pr__pfet_01v8_lvt w=4    l=1    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ wide for low VSG headroom
@@ -50,6 +49,8 @@ xmdio2 MIRROR  MIRROR  VSS     VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    a
 xmdio3 MIRROR  MIRROR  VSS     VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror unit
 xmout1 DECIDE  MIRROR  VSS     VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror unit
 xmout2 DECIDE  MIRROR  VSS     VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror unit
+xmout3 HYST    MIRROR  VSS     VSS   sky130_fd_pr__nfet_01v8     w=1    l=2    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ mirror unit
+xmhyst DECIDE  RELEASE HYST    VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ hysteresis switch
 xminv  RELEASE DECIDE  VSS     VSS   sky130_fd_pr__nfet_01v8     w=1    l=1    ad=0.29  as=0.29  pd=2.58  ps=2.58  $ fast against one unit
 xmload RELEASE VBP     VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
 xmrclr RELEASE ENB     VSS     VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ known state in power-down
@@ -57,11 +58,19 @@ xmrclr RELEASE ENB     VSS     VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  a
 *------------------------------------------------------------------------------
 * Clamp reference
 *------------------------------------------------------------------------------
-* SENSE sits one reference unit's gate-source voltage below SHIFT, about
-* 40 mV under REPLICA, so the TARGET current is close to VEB/RC. The release
-* point is VEB/R2 in the same res_high_po, so the clamp stays 1.2 to 1.35
-* times the release current at every corner, 0.53 to 0.86 of the final
-* current from 85 C to -40 C. The branch is cut at RC's foot once released.
+* VEBREF is a second copy of REPLICA, and SENSE sits one reference unit's
+* gate-source voltage below SHIFT, about 40 mV under VEBREF, so the TARGET
+* current is close to VEB/RC. The release point is VEB/R2 in the same
+* res_high_po, so the clamp stays 1.2 to 1.35 times the release current at
+* every corner, 0.53 to 0.86 of the final current from 85 C to -40 C. The
+* branch is cut at RC's foot once released. SENSE then rises and lifts
+* SHIFT through the reference gates, so the comparator has its own replica
+* and the release stands.
+xmrfs1 SHIFT1  VBP     VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
+xmrfs2 SHIFT2  VBP     SHIFT1  VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
+xmrfs3 SHIFT   VBP     SHIFT2  VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
+xmshft SHIFT   SHIFT   VEBREF  VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
+xqref  VSS     VSS     VEBREF        sky130_fd_pr__pnp_05v5_W3p40L3p40                                                              $ same device as Q2
 xmcnv1 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ eight units against one in SHIFT
 xmcnv2 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
 xmcnv3 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
