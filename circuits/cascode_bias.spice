@@ -113,7 +113,7 @@ xmsw4  SUPE   VCN    SUPD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0
 xmsw5  SUPF   VCN    SUPE   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
 xmsw6  SENSE  VCN    SUPF   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
 xmsns  SENSE  VBN    VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ twice the generator current, wins over the stack
-xmkick VBP    SENSE  VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ kick on VBP
+xmkick VBP    SENSE  VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak kick on VBP, L=8
 
 *------------------------------------------------------------------------------
 * Power-down clamps

@@ -1352,7 +1352,7 @@ proc cascode_bias {} {
     set sense_w      8
     set sense_l      2
     set kick_w       0.42
-    set kick_l       1
+    set kick_l       8
     set enable_nw    0.42
     set enable_nl    0.5
     set enable_pw    0.42
