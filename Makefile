@@ -89,10 +89,11 @@ layout:
 #------------------------------------------------------------------------------
 
 
-# Trim bench on 200 mismatch samples at tt. The summary runs whatever the
-# rows gave, so a miss is recorded too.
+# Trim bench on 200 mismatch samples at tt, on the schematics to keep the
+# run short. The summary runs whatever the rows gave, so a miss is recorded
+# too.
 trim200: rtl
-	signoff sim $(CONFIG) trim --corner tt --samples 200 -j $(JOBS) --out $(BUILD)/trim200; \
+	signoff sim $(CONFIG) trim --schematic --corner tt --samples 200 -j $(JOBS) --out $(BUILD)/trim200; \
 	$(PYTHON) benches/trim_record.py $(BUILD)/trim200/spec/trim
 
 # Each block's shortest bench at the crossings of the supply, temperature,

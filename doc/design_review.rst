@@ -204,7 +204,13 @@ finding.
      - On every wake VREF rose to 1.5 to 1.9 V and stayed above 606 mV for
        6 to 12 µs, because the start-up pulled VG to 0 V.
      - serious
-     - FIX_DR16
+     - The start-up clamps VG at a copy of M1 (M1's own geometry) until VX
+       passes a low-current VEB replica and the copy shows branch current.
+       The copy is compared with a reference of VEB over res_high_po, which
+       tracks the release point, and the clamp sits at 0.53 to 0.86 of the
+       final current. The bias kick is weaker. The wake bench peaks at
+       603 mV at tt and 605 mV at ss_cold, but at ff_hot two of six wakes
+       still reach 1.81 V (schematic), so the row stays open.
      - vref_peak (every wake of the wake bench, now six with a 20 ns EN
        glitch) and vref_peak_power_on, at most 660 mV at every corner.
    * - DR17
