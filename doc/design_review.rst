@@ -241,3 +241,57 @@ finding.
        other blocks (pfet L = 1 µm, nfet L = 0.5 µm, W = 0.42 µm).
      - idd_off, taken from the wake transient, at most 20 nA at every
        corner.
+
+4 Review of the changed start-up and amplifier
+----------------------------------------------
+
+The repairs of Table 3 changed the mirrors, the taps, the amplifier, the bias
+kick and the start-up's topology. One fresh pass, given only the
+specification and a description of those changes, hunted faults in them by
+calculation and by small decks of its own with the kit's models (ideal
+sources stood in for the amplifier's sink in those decks). Table 4 lists
+what it found.
+
+.. list-table:: Table 4. Findings on the changed start-up and amplifier
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR20
+     - While the bias kick lasts, the amplifier can sink up to about
+       100 µA from VG, which carries about 13 pF and falls at about
+       7.5 V/µs. VREF then passes 660 mV after 30 ns at tt and ff_hot,
+       faster than the start-up's overload detector can reverse VG.
+     - serious
+     - Not fixed yet. The sink must be stopped at its source, for example
+       by holding the amplifier's tail or output copy off until the bias
+       runs, or by kicking the generator's NMOS side instead of VBP. The
+       weaker kick of this cut only reduced the failing wakes at ff_hot
+       from four to two.
+     - vref_peak at every corner, ``make crossings`` and
+       ``make wake-mismatch``; the row stands in the pending list.
+   * - DR21
+     - An EN-low pulse shorter than a clock period can fall between two
+       clock edges, so a sequencer that samples EN would keep READY high
+       while VREF collapses and restarts.
+     - serious
+     - Already in the logic: the sequencer clears its synchroniser, count
+       and READY asynchronously while EN or RST_N is low, so READY falls
+       with EN.
+     - the wake bench's sixth wake after a 20 ns EN glitch (ready_time and
+       ready_accuracy), and the sequencer testbench's EN glitches, which
+       come with the model.
+   * - DR22
+     - The start-up's copy of M1 is a fourth 640 µm² gate on VG, so VG
+       carries about 13 pF, not 10.9 pF, and the unity-gain frequency
+       falls by about a fifth.
+     - minor
+     - Counted, not removed: the loop bench takes the whole macro with the
+       start-up released, and gave 102 kHz at tt. Isolating the copy's
+       gate at release would restore the margin.
+     - loop_phase_margin and the printed unity-gain frequency at every
+       corner, and the settling time that sets SETTLE_CYCLES.
