@@ -49,6 +49,29 @@ proc via {x y} {
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
+set width(metal3) 0.4
+set width(metal4) 0.4
+
+# Metal2 to metal3 and metal3 to metal4, on pads of 0.4 um
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
+    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# Metal4 to metal5, for the rails
+proc via4 {x y} {
+    rect metal4 [expr {$x - 0.6}]  [expr {$y - 0.6}]  [expr {$x + 0.6}]  [expr {$y + 0.6}]
+    rect metal5 [expr {$x - 0.8}]  [expr {$y - 0.8}]  [expr {$x + 0.8}]  [expr {$y + 0.8}]
+    rect via4   [expr {$x - 0.6}]  [expr {$y - 0.6}]  [expr {$x + 0.6}]  [expr {$y + 0.6}]
+}
+
 # Port label; its place is kept for the cell that holds this one
 proc pin {name layer x y index} {
     box values [grid $x] [grid $y] [grid $x] [grid $y]
@@ -1271,6 +1294,10 @@ proc error_amp {} {
     reach gates VSS [expr {$left + 0.8}]
     foreach name {gates low B C D E F} {tracks $name}
 
+    # Open above channel F's lowest track between the wells' left edge and
+    # the ports, which the start-up's cap takes in the top cell
+    set ::opening [list $column $port(VCP) [expr {$track(F,VCP) + 0.16}]]
+
     set index 1
     foreach net {VDD VSS EN INP INN VG VBP VCP VCN} {
         if {$net eq "VSS"} {
@@ -1617,6 +1644,10 @@ proc cascode_bias {} {
         set x [expr {$x + 0.5}]
     }
 
+    # The empty corner under the transistor block, where the start-up's
+    # foot goes: right of the VDD array's well and below channel T4
+    set ::corner [list [expr {$vdd_right + 0.27}] [expr {$track(T4,VBN) - 0.16}]]
+
     # Ports on the right edge, on the tracks of channel T0
     set edge [expr {$x + 0.5}]
     foreach net {VDD VSS EN VC VBP VCP VCN} {reach T0 $net $edge}
@@ -1629,23 +1660,524 @@ proc cascode_bias {} {
 }
 
 #==============================================================================
-# teal_anchor
+# startup
 #==============================================================================
 
-set width(metal3) 0.4
-
-# Metal2 to metal3 and metal3 to metal4, on pads of 0.4 um
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+proc union {list args} {
+    foreach item $args {
+        if {$item ne "" && $item ni $list} {lappend list $item}
+    }
+    return $list
 }
 
-proc via3 {x y} {
-    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    rect metal4 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+# Rows of unturned devices with their gates below, no longer than the width
+# given, each between a channel for its gates and one for its diffusions.
+# An entry is name, device, w, l, left, right and gate net and a flag: join
+# (gate joined to the device before), tie (gate also tied to the right
+# diffusion), new (first of a new row) or -. A joined run takes one gate
+# tap, or none if one of its devices ties it. The first and the last
+# channel also take the nets given. Channels are named by the prefix and
+# their number from the bottom. Returns the last channel's name, its top
+# track and the longest row.
+proc stack {prefix x y width entries {below {}} {above {}}} {
+    set rows {}
+    set row {}
+    set length 0
+    foreach {name device w l left right gate flag} $entries {
+        if {$row ne "" && ($length + 1.0 + $l > $width || $flag eq "new")} {
+            lappend rows $row
+            set row {}
+        }
+        set length [expr {$row eq "" ? $l : $length + 1.0 + $l}]
+        lappend row [list $name $device $w $l $left $right $gate $flag]
+    }
+    lappend rows $row
+
+    # Joined runs, cut where a row ends
+    set plans {}
+    foreach row $rows {
+        set runs {}
+        set run {}
+        foreach entry $row {
+            if {[lindex $entry 7] ne "join" && $run ne ""} {
+                lappend runs $run
+                set run {}
+            }
+            lappend run $entry
+        }
+        lappend runs $run
+        set gates {}
+        set diffusions {}
+        foreach run $runs {
+            if {[lsearch -index 7 $run tie] < 0} {set gates [union $gates [lindex $run 0 6]]}
+            foreach entry $run {set diffusions [union $diffusions {*}[lrange $entry 4 5]]}
+        }
+        lappend plans [list $runs $gates $diffusions]
+    }
+
+    set nets [union $below {*}[lindex $plans 0 1]]
+    channel ${prefix}0 $y $nets
+    set index 0
+    set longest 0
+    foreach plan $plans {
+        lassign $plan runs gates diffusions
+        set wmax 0
+        set placed {}
+        foreach run $runs {
+            foreach entry $run {
+                set wmax [expr {max($wmax, [lindex $entry 2])}]
+                lappend placed {*}[lrange $entry 0 3]
+            }
+        }
+        set top [expr {[llength $nets] ? $y + 0.8 * ([llength $nets] - 1) + 0.9 : $y + 0.5}]
+        set row_y [expr {$top + $wmax / 2.0}]
+        set longest [expr {max($longest, [fets $x $row_y $placed] - $x)}]
+
+        # The next channel holds this row's diffusions and the next row's
+        # gates, or the nets given above the last row
+        incr index
+        set nets [union $diffusions {*}[lindex $plans $index 1]]
+        if {$index == [llength $plans]} {set nets [union $nets {*}$above]}
+        set y [expr {$row_y + $wmax / 2.0 + 0.8}]
+        channel $prefix$index $y $nets
+
+        foreach run $runs {
+            set previous ""
+            foreach entry $run {
+                lassign $entry name device w l left right gate flag
+                if {$previous ne ""} {join_gates $previous $name}
+                if {$flag eq "tie"} {tie $name right}
+                foreach which {left right} net [list $left $right] {
+                    if {$net ne ""} {tap $prefix$index $net {*}[fetpin $name $which]}
+                }
+                set previous $name
+            }
+            lassign [lindex $run 0] name - - - - - gate
+            if {[lsearch -index 7 $run tie] < 0} {
+                tap $prefix[expr {$index - 1}] $gate {*}[fetpin $name gate]
+            }
+        }
+    }
+    return [list $prefix$index [expr {$y + 0.8 * ([llength $nets] - 1)}] $longest]
 }
+
+# Span of the tracks of a net in the open cell, widened to low and high
+proc span {net {low ""} {high ""}} {
+    set levels {}
+    foreach key [array names ::track "*,$net"] {lappend levels $::track($key)}
+    if {$low ne ""} {lappend levels $low $high}
+    set levels [lsort -real $levels]
+    return [list [lindex $levels 0] [lindex $levels end]]
+}
+
+# First place, counted from 0, where no riser taken (place, low, high)
+# comes within 1 um of the span from low to high
+proc free {taken low high} {
+    for {set slot 0} {1} {incr slot} {
+        set clear 1
+        foreach {other a b} $taken {
+            if {$other == $slot && $low < $b + 1.0 && $a < $high + 1.0} {set clear 0}
+        }
+        if {$clear} {return $slot}
+    }
+}
+
+# Metal3 riser of a net at x from low to high, through every track that it
+# has in the open cell
+proc lift {net x low high} {
+    foreach key [array names ::track "*,$net"] {
+        via2 $x $::track($key)
+        reach [lindex [split $key ,] 0] $net $x
+    }
+    wire metal3 $x [expr {$low - 0.2}] $x [expr {$high + 0.2}]
+}
+
+# Nets of a channel of the open cell, bottom to top
+proc nets_in {name} {
+    set levels {}
+    foreach key [array names ::track "$name,*"] {
+        lappend levels [list $::track($key) [lindex [split $key ,] 1]]
+    }
+    return [lmap level [lsort -real -index 0 $levels] {lindex $level 1}]
+}
+
+# Channels of the open cell that hold a net
+proc holders {net} {
+    set names {}
+    foreach key [array names ::track "*,$net"] {lappend names [lindex [split $key ,] 0]}
+    return [lsort $names]
+}
+
+proc startup {} {
+    global track
+
+    # Sizes of the start-up
+    set logic_pw    0.42
+    set logic_pl    1
+    set logic_nw    0.42
+    set logic_nl    0.5
+    set bias_w      2
+    set bias_l      8
+    set replica     3
+    set shift       3
+    set pair_w      4
+    set pair_l      1
+    set sink_w      1
+    set sink_l      2
+    set mirror_in   3
+    set mirror_out  2
+    set switch_w    1
+    set switch_l    1
+    set shift_w     2
+    set shift_l     2
+    set convert     8
+    set res_units   5
+    set res_w       0.35
+    set res_l       118
+    set cut_w       1
+    set cut_l       0.5
+    set target_w    10
+    set target_l    4
+    set target      2
+    set feed        2
+    set push        1
+    set ok          3
+    set copy_units  4
+    set copy_w      5
+    set copy_l      8
+    set release_w   2
+    set release_l   0.5
+    set unit_w      2
+    set unit_l      2
+    set copy_diodes 2
+    set pull_copies 1
+    set push_copies 2
+    set ok_copies   2
+    set gain_w      1
+    set gain_l      2
+    set gain        6
+    set rescue_w    8
+    set rescue_l    1
+
+    # NMOS row length, the narrowest column that holds the rows, the VX
+    # pair beside the pnps and the risers
+    set inner       18.0
+
+    set plogic  [device pfet_01v8 w $logic_pw l $logic_pl guard 0 topc 0 botc 1]
+    set nlogic  [device nfet_01v8 w $logic_nw l $logic_nl guard 0 topc 0 botc 1]
+    set bias    [device pfet_01v8_lvt w $bias_w l $bias_l guard 0]
+    set pair    [device pfet_01v8_lvt w $pair_w l $pair_l guard 0 topc 0 botc 1]
+    set sink    [device nfet_01v8 w $sink_w l $sink_l guard 0 topc 0 botc 1]
+    set switch  [device nfet_01v8 w $switch_w l $switch_l guard 0 topc 0 botc 1]
+    set shifter [device nfet_01v8 w $shift_w l $shift_l guard 0 topc 0 botc 1]
+    set cut     [device nfet_01v8 w $cut_w l $cut_l guard 0 topc 0 botc 1]
+    set mirror  [device pfet_01v8_lvt w $target_w l $target_l guard 0 topc 0 botc 1]
+    set copy    [device pfet_01v8_lvt w $copy_w l $copy_l guard 0]
+    set release [device pfet_01v8 w $release_w l $release_l guard 0 topc 0 botc 1]
+    set unit    [device nfet_01v8 w $unit_w l $unit_l guard 0 topc 0 botc 1]
+    set pgain   [device pfet_01v8 w $gain_w l $gain_l guard 0 topc 0 botc 1]
+    set ngain   [device nfet_01v8 w $gain_w l $gain_l guard 0 topc 0 botc 1]
+    set rescue  [device pfet_01v8 w $rescue_w l $rescue_l guard 0 topc 0 botc 1]
+    set string  [device res_high_po_0p35 w $res_w l $res_l nx $res_units viagl 100 viagr 100]
+    set pnp     sky130_fd_pr__rf_pnp_05v5_W3p40L3p40
+    lassign [cellbox $string] - - string_half string_tall
+    cell startup
+
+    #--------------------------------------------------------------------------
+    # Floor plan
+    #--------------------------------------------------------------------------
+
+    # The foot fills the empty corner under the bias generator's transistor
+    # block, the column rises beside the bias and the cap lies over the
+    # amplifier's open part. In this cell's frame, from ::frame, the foot
+    # starts at x = 0 and ends below foot, the column starts at x = column
+    # and the cell ends below top. The cap lies from cap_from to cap_to
+    # past the amplifier's left edge, a gap past the column, and above
+    # cap_low. The foot holds the PMOS well, the column the NMOS rows, the
+    # VX pair and the pnps with the resistor string at its right edge, and
+    # the cap the M1 copies.
+    lassign $::frame column foot top base gap cap_from cap_to cap_low
+    set edge     [expr {$column + $inner + 2.6}]
+    set string_x [expr {$edge + 1.5 + $string_half}]
+    set string_y [expr {$base + $string_tall}]
+    set amp_left [expr {$string_x + $string_half + $gap}]
+    set ::plan(amp_left) $amp_left
+
+    #--------------------------------------------------------------------------
+    # PMOS well in the foot
+    #--------------------------------------------------------------------------
+
+    # Bias units turned along the well's lower edge, their sources straight
+    # down to the ring and their gates joined. Unit to unit, the replica and
+    # shift stacks are coupled alternately at the top and the bottom, so an
+    # odd count ends on top.
+    if {$replica % 2 == 0 || $shift % 2 == 0} {
+        error "startup: the replica and shift stacks need odd unit counts"
+    }
+    set well_low [expr {$base + 0.4}]
+    set units_y  [expr {$well_low + 1.0 + $bias_l / 2.0 + 0.145}]
+    set names {}
+    for {set k 1} {$k <= $replica} {incr k} {lappend names xmrep$k}
+    for {set k 1} {$k <= $shift} {incr k} {lappend names xmrfs$k}
+    lappend names xmtail xmload
+    set entries {}
+    foreach name $names {lappend entries $name $bias $bias_w $bias_l [expr {$entries ne ""}]}
+    set longest [turned 0.9 $units_y $entries]
+    foreach prefix {xmrep xmrfs} count [list $replica $shift] {
+        for {set k 1} {$k < $count} {incr k} {
+            couple $prefix$k $prefix[expr {$k + 1}] [expr {$k % 2 ? "top" : "bottom"}]
+        }
+    }
+    foreach name {xmrep1 xmrfs1 xmtail xmload} {
+        lassign [turnpin $name bottom] x y
+        wire metal1 $x $well_low $x $y
+    }
+    set ends [list xmrep$replica REPLICA xmrfs$shift SHIFT xmtail TAIL xmload RELEASE]
+
+    # Above them the gain units of the pull-up, the enable and hold logic
+    # and the release switches, then the rescue device and the target
+    # mirror units, whose gates are joined and tied by the first
+    set entries [list xmpu $pgain $gain_w $gain_l VDD PUSH PUSH tie]
+    for {set k 1} {$k <= $gain} {incr k} {
+        lappend entries xmpuo$k $pgain $gain_w $gain_l VDD VG PUSH join
+    }
+    foreach {name left right gate flag} {
+        xmenp  VDD ENB    EN      -
+        xmhdp1 VDD HOLDB  EN      join
+        xmhdp2 VDD HOLDB  FREEB   -
+        xmfrp1 VDD FREEB  RELEASE -
+        xmfrp2 VDD FREEB  OK      -
+        xmhlp  VDD HOLD   HOLDB   -
+        xmtclr VDD TARGET HOLD    -
+        xmokc  VDD OK     HOLD    join
+        xmpuc  VDD PUSH   HOLD    join
+    } {
+        lappend entries $name $plogic $logic_pw $logic_pl $left $right $gate $flag
+    }
+    lappend entries xmksw $release $release_w $release_l KDRAIN COPY HOLDB - \
+                    xmfsw $release $release_w $release_l FEED   PULL HOLDB join \
+                    xmemg $rescue  $rescue_w  $rescue_l  VDD    VG   OK    new
+    set flag tie
+    foreach {prefix number out} [list xmtgt $target TARGET xmfd $feed FEED xmpus $push PUSH xmoks $ok OK] {
+        for {set k 1} {$k <= $number} {incr k} {
+            lappend entries $prefix$k $mirror $target_w $target_l VDD $out TARGET $flag
+            set flag join
+        }
+    }
+    set below {}
+    foreach {name out} $ends {lappend below $out}
+    lappend below VBP
+    lassign [stack F 1.3 [expr {$units_y + $bias_l / 2.0 + 1.1}] [expr {$edge - 2.6}] $entries $below] \
+        upper upper_top width
+    set longest [expr {max($longest, $width + 1.3)}]
+    foreach {name out} $ends {tap F0 $out {*}[turnpin $name top]}
+    tap F0 VBP {*}[turnpin xmload gate]
+
+    # Well contacts across the middle, within the latch-up distance of the
+    # logic row and the mirror row
+    set nets [nets_in F1]
+    set net [lindex $nets [expr {[llength $nets] / 2 - 1}]]
+    tapstrip nwell 1.0 [expr {$edge - 1.0}] [expr {$track(F1,$net) + 0.4}]
+
+    set well_high [expr {$upper_top + 0.8}]
+    if {$well_high > $foot} {
+        error "startup: the PMOS well reaches $well_high, above the foot at $foot"
+    }
+    if {$longest > $edge - 1.3} {
+        error "startup: a PMOS row reaches $longest, past the foot's well"
+    }
+    ring nwell 0.3 $well_low [expr {$edge - 0.3}] $well_high b
+    channel B $well_low {VDD}
+    tap B VDD 1.0 $well_low
+
+    #--------------------------------------------------------------------------
+    # NMOS rows in the column
+    #--------------------------------------------------------------------------
+
+    # Logic, then the comparator mirror and the pull-down gain units, then
+    # the clamp reference and the copy units
+    set entries {}
+    foreach {name left right gate flag} {
+        xmenn  VSS   ENB     EN      -
+        xmhdn1 HOLDN HOLDB   EN      join
+        xmhdn2 VSS   HOLDN   FREEB   -
+        xmfrn1 FREEN FREEB   RELEASE -
+        xmfrn2 VSS   FREEN   OK      -
+        xmrclr VSS   RELEASE ENB     -
+        xmhln  VSS   HOLD    HOLDB   -
+        xmcclr VSS   COPY    HOLDB   join
+        xmpdc  VSS   PULL    HOLDB   join
+    } {
+        lappend entries $name $nlogic $logic_nw $logic_nl $left $right $gate $flag
+    }
+    lappend entries xmrcsw $cut $cut_w $cut_l VSS RCFOOT HOLD - \
+                    xmhyst $switch $switch_w $switch_l HYST DECIDE RELEASE - \
+                    xminv  $switch $switch_w $switch_l VSS RELEASE DECIDE -
+    for {set k 1} {$k <= $mirror_in} {incr k} {
+        lappend entries xmdio$k $sink $sink_w $sink_l VSS MIRROR MIRROR [expr {$k == 1 ? "tie" : "join"}]
+    }
+    for {set k 1} {$k <= $mirror_out} {incr k} {
+        lappend entries xmout$k $sink $sink_w $sink_l VSS DECIDE MIRROR join
+    }
+    lappend entries xmout[expr {$mirror_out + 1}] $sink $sink_w $sink_l VSS HYST MIRROR join \
+                    xmpd $sink $sink_w $sink_l VSS PULL PULL tie
+    for {set k 1} {$k <= $gain} {incr k} {
+        lappend entries xmpdo$k $ngain $gain_w $gain_l VSS VG PULL join
+    }
+    lappend entries xmshft $shifter $shift_w $shift_l VEBREF SHIFT SHIFT tie
+    for {set k 1} {$k <= $convert} {incr k} {
+        lappend entries xmcnv$k $shifter $shift_w $shift_l SENSE TARGET SHIFT join
+    }
+    set flag tie
+    foreach {prefix number out} [list xmcpy $copy_diodes COPY xmcpd $pull_copies PULL \
+                                      xmcpu $push_copies PUSH xmokn $ok_copies OK] {
+        for {set k 1} {$k <= $number} {incr k} {
+            lappend entries $prefix$k $unit $unit_w $unit_l VSS $out COPY $flag
+            set flag join
+        }
+    }
+    set sub_low [expr {$well_high + 1.5}]
+    lassign [stack N [expr {$column + 1.3}] [expr {$sub_low + 0.8}] $inner $entries] \
+        last last_top width
+    set sub_high [expr {$last_top + 0.8}]
+    ring psub [expr {$column + 0.3}] $sub_low [expr {$edge - 0.3}] $sub_high l
+    set name [lindex [holders VSS] 0]
+    tap $name VSS [expr {$column + 0.3}] $track($name,VSS)
+
+    #--------------------------------------------------------------------------
+    # VX pair and pnps
+    #--------------------------------------------------------------------------
+
+    # The pair upside down in a well of its own at TAIL, its diffusions
+    # down to channel Q and its gates up to channel T
+    channel Q [expr {$sub_high + 0.8}] {REPLICA VEBREF TAIL DECIDE MIRROR}
+    set low    [expr {$track(Q,MIRROR) + 0.8}]
+    set pair_y [expr {$low + 0.9 + $pair_w / 2.0}]
+    set pair_right [fets [expr {$column + 1.3}] $pair_y \
+        [list xmvx $pair $pair_w $pair_l xmvr $pair $pair_w $pair_l] 1]
+    set pair_high [expr {$pair_y + $pair_w / 2.0 + 0.9}]
+    channel T [expr {$pair_high + 0.8}] {VX REPLICA}
+    hookup xmvx Q TAIL DECIDE T VX
+    hookup xmvr Q TAIL MIRROR T REPLICA
+    ring nwell [expr {$column + 0.3}] $low [expr {$pair_right + 1.0}] $pair_high l
+    tap Q TAIL [expr {$column + 0.3}] [expr {$low + 0.5}]
+
+    # Replica and reference pnps side by side, bases tied to the collector
+    # ring, emitters down to channel Q
+    set x [expr {$pair_right + 3.0}]
+    foreach name {xqrep xqref} net {REPLICA VEBREF} {
+        getcell $pnp child 0 0 parent [grid $x] [grid $low]
+        identify $name
+        rect locali [expr {$x + 0.4}] [expr {$low + 3.1}] [expr {$x + 1.1}] [expr {$low + 3.6}]
+        tap Q $net [expr {$x + 3.35}] [expr {$low + 3.35}]
+        set x [expr {$x + 6.44}]
+    }
+    if {$x + 0.3 > $edge} {
+        error "startup: the pnps reach [expr {$x + 0.3}], past the column at $edge"
+    }
+
+    #--------------------------------------------------------------------------
+    # M1 copies
+    #--------------------------------------------------------------------------
+
+    # In the cap over the amplifier's open part, turned in a well of their
+    # own with drains and sources coupled and gates joined. The sources'
+    # coupling runs on to the ring's left side. Channel C along the top
+    # takes the drains, the gates and the ring back to the column's risers
+    # over everything that the column holds.
+    set cap_left [expr {$amp_left + $cap_from}]
+    channel C [expr {$top - 1.9}] {VDD KDRAIN VG}
+    set copy_high [expr {$top - 2.7}]
+    set copy_y    [expr {$copy_high - 1.2 - $copy_l / 2.0}]
+    set copy_low  [expr {$copy_y - $copy_l / 2.0 - 1.2}]
+    set entries {}
+    for {set k 1} {$k <= $copy_units} {incr k} {
+        lappend entries xmk$k $copy $copy_w $copy_l [expr {$k > 1}]
+    }
+    set copy_right [expr {[turned [expr {$cap_left + 0.9}] $copy_y $entries] + 0.6}]
+    for {set k 1} {$k < $copy_units} {incr k} {
+        couple xmk$k xmk[expr {$k + 1}] top
+        couple xmk$k xmk[expr {$k + 1}] bottom
+    }
+    rect metal1 [expr {$cap_left + 0.3}] [expr {$copy_y - $copy_l / 2.0 - 0.4}] \
+                [expr {[lindex $::fet(xmk1) 0] + 0.1}] [expr {$copy_y - $copy_l / 2.0 - 0.125}]
+    ring nwell [expr {$cap_left + 0.3}] $copy_low $copy_right $copy_high l
+    tap C VDD [expr {$cap_left + 0.3}] [expr {$copy_high - 0.5}]
+    tap C KDRAIN {*}[turnpin xmk1 top]
+    tap C VG {*}[turnpin xmk$copy_units gate]
+    if {$copy_low - 0.4 < $cap_low || $copy_right + 0.3 > $amp_left + $cap_to} {
+        error "startup: the M1 copies do not fit in the cap over the amplifier"
+    }
+    if {$track(T,REPLICA) + 0.8 > $track(C,VDD) - 0.8} {
+        error "startup: the column reaches [expr {$track(T,REPLICA) + 0.8}], into channel C"
+    }
+
+    #--------------------------------------------------------------------------
+    # Resistor string
+    #--------------------------------------------------------------------------
+
+    # Units joined alternately at the bottom and the top, SENSE on the first
+    # unit's top and RCFOOT on the last unit's free end. The generator puts
+    # the units 0.83 um apart and the heads' centres 1.91 um inside the
+    # cell's edge.
+    place $string xrc $string_x $string_y
+    set heads [expr {$string_tall - 1.91}]
+    for {set k 0} {$k < $res_units} {incr k} {
+        set head($k) [expr {$string_x + ($k - ($res_units - 1) / 2.0) * 0.83}]
+    }
+    for {set k 0} {$k < $res_units - 1} {incr k} {
+        set y [expr {$string_y + ($k % 2 ? 1 : -1) * $heads}]
+        rect metal1 [expr {$head($k) - 0.125}] [expr {$y - 0.5}] \
+                    [expr {$head([expr {$k + 1}]) + 0.125}] [expr {$y + 0.5}]
+    }
+    set name [lindex [holders SENSE] end]
+    tap $name SENSE $head(0) [expr {$string_y + $heads}]
+    set sign [expr {$res_units % 2 ? -1 : 1}]
+    tap [lindex [holders RCFOOT] 0] RCFOOT $head([expr {$res_units - 1}]) [expr {$string_y + $sign * $heads}]
+    set name [lindex [holders VSS] end]
+    tap $name VSS [expr {$string_x - 2.4}] $track($name,VSS)
+
+    #--------------------------------------------------------------------------
+    # Risers and ports
+    #--------------------------------------------------------------------------
+
+    # A riser for each net in more than one channel and for each port,
+    # which reaches its lane in the top cell. Risers share a place where
+    # their spans keep clear of each other.
+    set ports {VDD VSS EN VG VX VBP}
+    set nets {}
+    foreach key [array names track] {lappend nets [lindex [split $key ,] 1]}
+    set taken {}
+    foreach net [lsort -unique $nets] {
+        if {$net in $ports} {
+            lassign [span $net $::lane($net) $::lane($net)] low high
+        } elseif {[llength [holders $net]] > 1} {
+            lassign [span $net] low high
+        } else {
+            continue
+        }
+        set slot [free $taken $low $high]
+        lappend taken $slot $low $high
+        set x [expr {$column + 1.0 + 0.8 * $slot}]
+        if {$x > $edge - 0.5} {
+            error "startup: the riser of $net at $x lies past the column at $edge"
+        }
+        lift $net $x $low $high
+        set port($net) $x
+    }
+    foreach name [lsort -unique [lmap key [array names track] {lindex [split $key ,] 0}]] {
+        tracks $name
+    }
+    set index 1
+    foreach net $ports {
+        pin $net metal3 $port($net) $::lane($net) $index
+        incr index
+    }
+}
+
+#==============================================================================
+# teal_anchor
+#==============================================================================
 
 # Bounding box of a finished cell, in um
 proc cellbox {name} {
@@ -1656,191 +2188,280 @@ proc cellbox {name} {
     return $values
 }
 
-# From a block's port on a metal2 track out to x, then along metal3 to y
-proc drop {port x y} {
-    lassign $port x0 y0
-    wire metal2 [expr {min($x0, $x)}] $y0 [expr {max($x0, $x)}] $y0
-    via2 $x $y0
-    wire metal3 $x $y0 $x $y
+# A pin of a placed subcell, upright or mirrored left to right (h)
+proc portof {cell x y orientation name} {
+    lassign $::pinxy($cell,$name) px py
+    if {$orientation eq "h"} {set px [expr {-$px}]}
+    return [list [expr {$x + $px}] [expr {$y + $py}]]
 }
 
-# The blocks in a row between a VSS rail along the bottom and a VDD rail
-# along the top, both metal4. Wires run in metal2 across and metal3 up
-# and down, so that they cross each other freely.
-proc teal_anchor {} {
+# Blocks in a row along a common base, in the top cell's um: the bias
+# generator at the left edge, the start-up in the bias generator's empty
+# corner and beside it, the amplifier mirrored so that its ports face the
+# bias, the core and the trim array. The wires between the blocks run in
+# metal4 lanes across the blocks and metal3 up and down, at the heights of
+# the core's ports and on the free tracks between them, so the start-up's
+# frame and the lanes are set before the start-up is drawn.
+proc floorplan {} {
+    global plan lane
+    set plan(base) 0.3
+    set plan(gap)  1.0
+    foreach name {cascode_bias error_amp bandgap_core trim_array} {
+        set plan(box,$name) [cellbox $name]
+    }
 
-    # Room for the start-up between the bias and the amplifier, which it
-    # joins on VG, VX, VBP and EN once it is drawn
-    set startup 25.0
-    set rail    2.0
-    set margin  4.0
-    set spine   8.0
-    set gap     8.0
-    set bias_box [cellbox cascode_bias]
-    set amp_box  [cellbox error_amp]
-    set core_box [cellbox bandgap_core]
-    set trim_box [cellbox trim_array]
+    lassign $plan(box,cascode_bias) x1 y1 x2 y2
+    set plan(bias) [list [expr {-$x1}] [expr {$plan(base) - $y1}]]
+    lassign $::corner corner_x corner_y
+    set foot_x [expr {$corner_x - $x1 + 1.3}]
+    set plan(startup) [list $foot_x 0.0]
+    set column [expr {$x2 - $x1 + $plan(gap) - $foot_x}]
+    set foot   [expr {$corner_y - $y1 + $plan(base) - 1.0}]
+
+    lassign $plan(box,bandgap_core) x1 y1 x2 y2
+    set core_y [expr {$plan(base) - $y1}]
+    set plan(top) [expr {$core_y + $y2}]
+    foreach net {INN INP VSS VX VC EN} {
+        set lane($net) [expr {$core_y + [lindex $::pinxy(bandgap_core,$net) 1]}]
+    }
+    set y $lane(VX)
+    foreach net {VG VBP VCP VCN VDD} {
+        set y [expr {$y + 0.8}]
+        set lane($net) $y
+    }
+    if {$y + 0.75 > $lane(VC)} {
+        error "floorplan: the lanes between VX and VC run into the lane of VC"
+    }
+
+    # The opening over the amplifier, mirrored, from its left edge
+    lassign $plan(box,error_amp) x1 y1 x2 y2
+    lassign $::opening open_left open_right open_low
+    set cap [list [expr {$x2 - $open_right + 1.2}] [expr {$x2 - $open_left - 1.0}] \
+                  [expr {$plan(base) - $y1 + $open_low + 1.0}]]
+    set ::frame [list $column $foot [expr {$plan(top) - 0.3}] $plan(base) $plan(gap) {*}$cap]
+}
+
+# A block's port on metal2 up to a metal4 lane. The metal3 between the
+# vias reaches 0.3 um further to one side (-1 left, 1 right), for its
+# minimum area.
+proc land {x y {side -1}} {
+    via2 $x $y
+    via3 $x $y
+    rect metal3 $x [expr {$y - 0.2}] [expr {$x + $side * 0.5}] [expr {$y + 0.2}]
+}
+
+# Metal3 across from x1 to x2 at y, past x1 by the half width, so that it
+# turns a clean corner into a wire at x1
+proc stub {x1 x2 y} {
+    set sign [expr {$x2 > $x1 ? -1 : 1}]
+    rect metal3 [expr {$x1 + $sign * 0.2}] [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# Metal3 from a point down or up to a lane, which then reaches x
+proc drop {net x y} {
+    lappend ::reach($net) $x
+    wire metal3 $x $y $x $::lane($net)
+    via3 $x $::lane($net)
+}
+
+# Metal3 from a point to a rail, joined by metal4 to metal5
+proc rail {x y level} {
+    wire metal3 $x $y $x $level
+    via3 $x $level
+    via4 $x $level
+}
+
+proc teal_anchor {} {
+    global plan lane reach
     cell teal_anchor
+    array unset reach
+    foreach net [array names lane] {set reach($net) {}}
 
     #--------------------------------------------------------------------------
     # Blocks
     #--------------------------------------------------------------------------
 
-    # The bias at the core's height with its ports on its right edge, its
-    # drops, the start-up room and the amplifier under the channel band, the
-    # spine, the core and the trim array
-    lassign $bias_box x1 y1 x2 y2
-    set bias_x [expr {1.0 - $x1}]
-    set bias_y [expr {$margin - $y1}]
-    set drops  [expr {$bias_x + $x2}]
+    lassign $plan(bias) bias_x bias_y
     getcell cascode_bias child 0 0 parent [grid $bias_x] [grid $bias_y]
     identify xbias
-    set room   [expr {$drops + 7 * 0.8 + 1.0}]
 
-    lassign $amp_box x1 y1 x2 y2
-    set amp_x  [expr {$room + $startup - $x1}]
-    set amp_y  [expr {$margin - $y1}]
-    set left   [expr {$amp_x + $x2 + $spine}]
-    getcell error_amp child 0 0 parent [grid $amp_x] [grid $amp_y]
+    lassign $plan(startup) start_x start_y
+    getcell startup child 0 0 parent [grid $start_x] [grid $start_y]
+    identify xstart
+
+    lassign $plan(box,error_amp) x1 y1 x2 y2
+    set amp_left [expr {$start_x + $plan(amp_left)}]
+    set amp_x    [expr {$amp_left + $x2}]
+    set amp_y    [expr {$plan(base) - $y1}]
+    set amp_right [expr {$amp_x - $x1}]
+    getcell error_amp h child 0 0 parent [grid $amp_x] [grid $amp_y]
     identify xamp
 
-    lassign $core_box x1 y1 x2 y2
-    set core_x [expr {$left - $x1}]
-    set core_y [expr {$margin - $y1}]
-    set middle [expr {$core_x + $x2}]
-    set top    [expr {$core_y + $y2 + $margin}]
+    lassign $plan(box,bandgap_core) x1 y1 x2 y2
+    set core_x [expr {$amp_right + $plan(gap) - $x1}]
+    set core_y [expr {$plan(base) - $y1}]
+    set core_right [expr {$core_x + $x2}]
     getcell bandgap_core child 0 0 parent [grid $core_x] [grid $core_y]
     identify xcore
 
-    lassign $trim_box x1 y1 x2 y2
-    set trim_x [expr {$middle + $gap - $x1}]
-    set trim_y [expr {$margin - $y1}]
-    set right  [expr {$trim_x + $x2 + $rail}]
+    lassign $plan(box,trim_array) x1 y1 x2 y2
+    set trim_x [expr {$core_right + 2.0 - $x1}]
+    set trim_y [expr {$plan(base) - $y1}]
+    set right  [expr {$trim_x + $x2}]
     getcell trim_array child 0 0 parent [grid $trim_x] [grid $trim_y]
     identify xtrim
 
     foreach net {VDD VSS EN VC VBP VCP VCN} {
-        set bias($net) [pinof cascode_bias $bias_x $bias_y 0 $net]
+        set bias($net) [portof cascode_bias $bias_x $bias_y 0 $net]
+    }
+    foreach net {VDD VSS EN VG VX VBP} {
+        set start($net) [portof startup $start_x $start_y 0 $net]
     }
     foreach net {VDD VSS EN INP INN VG VBP VCP VCN} {
-        set amp($net) [pinof error_amp $amp_x $amp_y 0 $net]
+        set amp($net) [portof error_amp $amp_x $amp_y h $net]
     }
     foreach net {VDD VSS EN VG VC INP INN IOUT VX} {
-        set core($net) [pinof bandgap_core $core_x $core_y 0 $net]
+        set core($net) [portof bandgap_core $core_x $core_y 0 $net]
     }
     foreach net {VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3} {
-        set trim($net) [pinof trim_array $trim_x $trim_y 0 $net]
+        set trim($net) [portof trim_array $trim_x $trim_y 0 $net]
     }
 
+    # Rails in metal5 over the blocks' lower and upper edges
+    set top  $plan(top)
+    set low  1.2
+    set high [expr {$top - 2.4}]
+    rect metal5 0 0 $right 2.4
+    rect metal5 0 [expr {$top - 3.6}] $right $top
+
     #--------------------------------------------------------------------------
-    # Rails
+    # Bias generator
     #--------------------------------------------------------------------------
 
-    set low  [expr {$rail / 2.0}]
-    set high [expr {$top - $rail / 2.0}]
-    rect metal4 0 0 $right $rail
-    rect metal4 0 [expr {$top - $rail}] $right $top
+    # Its ports lie on one edge, so each leaves on metal3 to its own x,
+    # the lowest nearest the edge, and goes down to its lane from there.
+    # VDD crosses them in metal4 to rise to the rail beyond them.
+    set rank 1
+    foreach net {VSS EN VCN VBP VC VCP} {
+        lassign $bias($net) x y
+        set to [expr {$x - 0.8 * $rank}]
+        via2 $x $y
+        stub $to $x $y
+        drop $net $to $y
+        incr rank
+    }
+    lassign $bias(VDD) x y
+    set to [expr {$x - 0.8 * $rank}]
+    land $x $y 1
+    wire metal4 $to $y $x $y
+    via3 $to $y
+    rail $to $y $high
 
-    foreach {port x y} [list $core(VDD) [expr {$left - 1.5}]   $high \
-                             $core(VSS) [expr {$left - 2.5}]   $low \
-                             $trim(VDD) [expr {$middle + 2.0}] $high \
-                             $trim(VSS) [expr {$middle + 3.0}] $low \
-                             $bias(VDD) [expr {$drops + 0.8}]  $high \
-                             $bias(VSS) [expr {$drops + 1.6}]  $low] {
-        drop $port $x $y
+    #--------------------------------------------------------------------------
+    # Start-up, amplifier and core
+    #--------------------------------------------------------------------------
+
+    # The start-up's ports lie on its risers at the lanes' heights
+    foreach net {VDD VSS EN VG VX VBP} {
+        lassign $start($net) x y
         via3 $x $y
-    }
-    foreach {net y} [list VDD $high VSS $low] {
-        lassign $amp($net) x y0
-        via2 $x $y0
-        wire metal3 $x $y0 $x $y
-        via3 $x $y
-    }
-
-    #--------------------------------------------------------------------------
-    # Channel band
-    #--------------------------------------------------------------------------
-
-    # Metal2 tracks over the start-up room and the amplifier, above the
-    # bias ports. The bias drops to them right of its edge, the amplifier
-    # rises from its ports and the core's ports reach them up the spine.
-    set band 0.0
-    foreach net {VDD VSS EN VC VBP VCP VCN} {set band [expr {max($band, [lindex $bias($net) 1])}]}
-    set band [expr {max($band, $amp_y + [lindex $amp_box 3]) + 1.2}]
-    set y $band
-    foreach net {VX VG INN INP VC VCN VCP VBP EN} {
-        set lane($net) $y
-        set reach($net) {}
-        set y [expr {$y + 0.8}]
-    }
-
-    set x [expr {$drops + 2.4}]
-    foreach net {EN VC VBP VCP VCN} {
-        drop $bias($net) $x $lane($net)
-        via2 $x $lane($net)
         lappend reach($net) $x
-        set x [expr {$x + 0.8}]
     }
-    foreach net {EN INP INN VG VBP VCP VCN} {
+
+    # Amplifier ports down to their lanes; VDD also up to the rail and
+    # VSS from the lower rail up to its lane
+    foreach net {EN INP INN VG VBP VCP VCN VDD} {
         lassign $amp($net) x y
         via2 $x $y
-        wire metal3 $x $y $x $lane($net)
-        via2 $x $lane($net)
+        drop $net $x $y
+    }
+    lassign $amp(VDD) x y
+    rail $x $y $high
+    lassign $amp(VSS) x y
+    via2 $x $y
+    drop VSS $x $y
+    rail $x $y $low
+
+    # Core ports on the lanes' heights, VG down its left edge to its lane,
+    # VDD up to the rail
+    foreach net {INN INP VSS VX VC EN} {
+        lassign $core($net) x y
+        land $x $y
         lappend reach($net) $x
     }
-    foreach net {VG VC INP INN VX} offset {4.3 5.1 5.9 6.7 7.5} {
-        set x [expr {$left - $offset}]
-        drop $core($net) $x $lane($net)
-        via2 $x $lane($net)
-        lappend reach($net) $x
-    }
+    lassign $core(VG) x y
+    via2 $x $y
+    stub [expr {$x + 0.8}] $x $y
+    drop VG [expr {$x + 0.8}] $y
+    lassign $core(VDD) x y
+    via2 $x $y
+    rail $x $y $high
 
-    # EN comes in at the bottom edge and goes up the spine past the core
-    set x [expr {$left - 3.5}]
-    drop $core(EN) $x 0
-    wire metal3 $x [lindex $core(EN) 1] $x $lane(EN)
-    via2 $x $lane(EN)
-    lappend reach(EN) $x
+    #--------------------------------------------------------------------------
+    # Lanes
+    #--------------------------------------------------------------------------
 
-    # Nets of the start-up reach across its room
-    foreach net {VG VX VBP EN} {lappend reach($net) $room}
+    # EN also down to its pin on the lower edge, over the amplifier's arrays
+    set en_x [expr {$amp_right - 16.0}]
+    drop EN $en_x 0
 
-    foreach net {VX VG INN INP VC VCN VCP VBP EN} {
+    foreach net [array names lane] {
         set xs [lsort -real $reach($net)]
-        wire metal2 [expr {[lindex $xs 0] - 0.2}] $lane($net) [expr {[lindex $xs end] + 0.2}] $lane($net)
+        if {[llength $xs] < 2} {
+            error "teal_anchor: the lane of $net reaches fewer than two blocks"
+        }
+        wire metal4 [expr {[lindex $xs 0] - 0.2}] $lane($net) [expr {[lindex $xs end] + 0.2}] $lane($net)
     }
 
     #--------------------------------------------------------------------------
-    # VREF
+    # VREF and the trim array
     #--------------------------------------------------------------------------
 
     # IOUT of the core is VREF, up the gap to the top of the trim string and
     # on to the macro's top edge
-    set x [expr {$middle + 1.0}]
-    drop $core(IOUT) $x $top
+    lassign $core(IOUT) x y
+    via2 $x $y
+    wire metal3 $x $y $x $top
+    set vref_x $x
     lassign $trim(VREF) xv yv
     via2 $x $yv
     wire metal2 $x $yv $xv $yv
     via $xv $yv
 
+    # TRIM pins down the lower edge, each leaving on metal3 to its own x
+    set rank 1
+    foreach net {TRIM0 TRIM1 TRIM2 TRIM3} {
+        lassign $trim($net) x y
+        set to [expr {$x - 0.8 * $rank}]
+        via2 $x $y
+        stub $to $x $y
+        wire metal3 $to $y $to 0
+        set bottom($net) $to
+        incr rank
+    }
+
+    # VSS right of the port to the lower rail, VDD crossing it in metal4
+    lassign $trim(VSS) x y
+    via2 $x $y
+    stub [expr {$x + 1.6}] $x $y
+    rail [expr {$x + 1.6}] $y $low
+    lassign $trim(VDD) x y
+    land $x $y
+    wire metal4 $x $y [expr {$x + 2.4}] $y
+    via3 [expr {$x + 2.4}] $y
+    rail [expr {$x + 2.4}] $y $high
+
     #--------------------------------------------------------------------------
     # Ports
     #--------------------------------------------------------------------------
 
-    set x [expr {$middle + 7.0}]
-    foreach net {TRIM0 TRIM1 TRIM2 TRIM3} {
-        drop $trim($net) $x 0
-        set bottom($net) $x
-        set x [expr {$x - 1.0}]
-    }
-
-    pin VDD   metal4 [expr {$right / 2.0}] $high 1
-    pin VSS   metal4 [expr {$right / 2.0}] $low  2
-    pin EN    metal3 [expr {$left - 3.5}] 0.2     3
+    pin VDD metal5 [expr {$right / 2.0}] [expr {$top - 1.8}] 1
+    pin VSS metal5 [expr {$right / 2.0}] 1.2                  2
+    pin EN  metal3 $en_x 0.2                                   3
     for {set bit 0} {$bit < 4} {incr bit} {
         pin TRIM$bit metal3 $bottom(TRIM$bit) 0.2 [expr {4 + $bit}]
     }
-    pin VREF  metal3 [expr {$middle + 1.0}] [expr {$top - 0.2}] 8
+    pin VREF metal3 $vref_x [expr {$top - 0.2}]               8
 }
 
 #==============================================================================
@@ -1853,10 +2474,13 @@ if {[catch {
     bandgap_core
     error_amp
     cascode_bias
+    floorplan
+    startup
     teal_anchor
     writeall force {*}$written
 } message]} {
     puts stderr "teal_anchor.tcl: $message"
+    puts stderr $::errorInfo
     exit 1
 }
 quit -noprompt
