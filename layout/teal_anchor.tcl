@@ -1861,7 +1861,7 @@ proc startup {} {
 
     # NMOS row length, the narrowest column that holds the rows, the VX
     # pair beside the pnps and the risers
-    set inner       18.0
+    set inner       12.0
 
     set plogic  [device pfet_01v8 w $logic_pw l $logic_pl guard 0 topc 0 botc 1]
     set nlogic  [device nfet_01v8 w $logic_nw l $logic_nl guard 0 topc 0 botc 1]
@@ -2045,12 +2045,12 @@ proc startup {} {
     tap $name VSS [expr {$column + 0.3}] $track($name,VSS)
 
     #--------------------------------------------------------------------------
-    # VX pair and pnps
+    # VX pair
     #--------------------------------------------------------------------------
 
     # The pair upside down in a well of its own at TAIL, its diffusions
     # down to channel Q and its gates up to channel T
-    channel Q [expr {$sub_high + 0.8}] {REPLICA VEBREF TAIL DECIDE MIRROR}
+    channel Q [expr {$sub_high + 0.8}] {TAIL DECIDE MIRROR}
     set low    [expr {$track(Q,MIRROR) + 0.8}]
     set pair_y [expr {$low + 0.9 + $pair_w / 2.0}]
     set pair_right [fets [expr {$column + 1.3}] $pair_y \
@@ -2062,32 +2062,18 @@ proc startup {} {
     ring nwell [expr {$column + 0.3}] $low [expr {$pair_right + 1.0}] $pair_high l
     tap Q TAIL [expr {$column + 0.3}] [expr {$low + 0.5}]
 
-    # Replica and reference pnps side by side, bases tied to the collector
-    # ring, emitters down to channel Q
-    set x [expr {$pair_right + 3.0}]
-    foreach name {xqrep xqref} net {REPLICA VEBREF} {
-        getcell $pnp child 0 0 parent [grid $x] [grid $low]
-        identify $name
-        rect locali [expr {$x + 0.4}] [expr {$low + 3.1}] [expr {$x + 1.1}] [expr {$low + 3.6}]
-        tap Q $net [expr {$x + 3.35}] [expr {$low + 3.35}]
-        set x [expr {$x + 6.44}]
-    }
-    if {$x + 0.3 > $edge} {
-        error "startup: the pnps reach [expr {$x + 0.3}], past the column at $edge"
-    }
-
     #--------------------------------------------------------------------------
-    # M1 copies
+    # M1 copies and pnps
     #--------------------------------------------------------------------------
 
     # In the cap over the amplifier's open part, turned in a well of their
     # own with drains and sources coupled and gates joined. The sources'
     # coupling runs on to the ring's left side. Channel C along the top
-    # takes the drains, the gates and the ring back to the column's risers
-    # over everything that the column holds.
+    # takes the drains, the gates, the ring and the pnps' emitters back to
+    # the column's risers over everything that the column holds.
     set cap_left [expr {$amp_left + $cap_from}]
-    channel C [expr {$top - 1.9}] {VDD KDRAIN VG}
-    set copy_high [expr {$top - 2.7}]
+    channel C [expr {$top - 3.5}] {VDD KDRAIN VG REPLICA VEBREF}
+    set copy_high [expr {$track(C,VDD) - 0.8}]
     set copy_y    [expr {$copy_high - 1.2 - $copy_l / 2.0}]
     set copy_low  [expr {$copy_y - $copy_l / 2.0 - 1.2}]
     set entries {}
@@ -2105,8 +2091,20 @@ proc startup {} {
     tap C VDD [expr {$cap_left + 0.3}] [expr {$copy_high - 0.5}]
     tap C KDRAIN {*}[turnpin xmk1 top]
     tap C VG {*}[turnpin xmk$copy_units gate]
-    if {$copy_low - 0.4 < $cap_low || $copy_right + 0.3 > $amp_left + $cap_to} {
-        error "startup: the M1 copies do not fit in the cap over the amplifier"
+
+    # Replica and reference pnps beside them, bases tied to the collector
+    # ring, emitters up to channel C
+    set x [expr {$copy_right + 1.6}]
+    set y [expr {$track(C,VDD) - 0.8 - 6.7}]
+    foreach name {xqrep xqref} net {REPLICA VEBREF} {
+        getcell $pnp child 0 0 parent [grid $x] [grid $y]
+        identify $name
+        rect locali [expr {$x + 0.4}] [expr {$y + 3.1}] [expr {$x + 1.1}] [expr {$y + 3.6}]
+        tap C $net [expr {$x + 3.35}] [expr {$y + 3.35}]
+        set x [expr {$x + 6.44}]
+    }
+    if {$copy_low - 0.4 < $cap_low || $x + 0.6 > $amp_left + $cap_to} {
+        error "startup: the M1 copies and the pnps do not fit in the cap over the amplifier"
     }
     if {$track(T,REPLICA) + 0.8 > $track(C,VDD) - 0.8} {
         error "startup: the column reaches [expr {$track(T,REPLICA) + 0.8}], into channel C"
@@ -2142,8 +2140,9 @@ proc startup {} {
     #--------------------------------------------------------------------------
 
     # A riser for each net in more than one channel and for each port,
-    # which reaches its lane in the top cell. Risers share a place where
-    # their spans keep clear of each other.
+    # which reaches its lane in the top cell, over the column and the
+    # resistor string. Risers share a place where their spans keep clear
+    # of each other.
     set ports {VDD VSS EN VG VX VBP}
     set nets {}
     foreach key [array names track] {lappend nets [lindex [split $key ,] 1]}
@@ -2159,8 +2158,8 @@ proc startup {} {
         set slot [free $taken $low $high]
         lappend taken $slot $low $high
         set x [expr {$column + 1.0 + 0.8 * $slot}]
-        if {$x > $edge - 0.5} {
-            error "startup: the riser of $net at $x lies past the column at $edge"
+        if {$x > $string_x + $string_half - 0.5} {
+            error "startup: the riser of $net at $x lies past the resistor string"
         }
         lift $net $x $low $high
         set port($net) $x
@@ -2204,7 +2203,7 @@ proc portof {cell x y orientation name} {
 # frame and the lanes are set before the start-up is drawn.
 proc floorplan {} {
     global plan lane
-    set plan(base) 0.3
+    set plan(base) 0.1
     set plan(gap)  1.0
     foreach name {cascode_bias error_amp bandgap_core trim_array} {
         set plan(box,$name) [cellbox $name]
@@ -2305,7 +2304,7 @@ proc teal_anchor {} {
     identify xcore
 
     lassign $plan(box,trim_array) x1 y1 x2 y2
-    set trim_x [expr {$core_right + 2.0 - $x1}]
+    set trim_x [expr {$core_right + $plan(gap) - $x1}]
     set trim_y [expr {$plan(base) - $y1}]
     set right  [expr {$trim_x + $x2}]
     getcell trim_array child 0 0 parent [grid $trim_x] [grid $trim_y]
