@@ -19,6 +19,6 @@ blocks from this branch).
 
 Fix. The copies take M1's size, w = 8 µm and l = 20 µm. With only that
 change in a scratch copy of the schematic, the same bench gave 602.65 mV
-on the schematic and 602.95 mV on the extracted top cell, drawn with the
+on the schematic and 602.18 mV on the extracted top cell, drawn with the
 start-up's size variables copy_w and copy_l set to match. Both layouts
 pass both rule decks and LVS at the same macro area.
