@@ -2196,11 +2196,12 @@ proc portof {cell x y orientation name} {
 
 # Blocks in a row along a common base, in the top cell's um: the bias
 # generator at the left edge, the start-up in the bias generator's empty
-# corner and beside it, the amplifier mirrored so that its ports face the
-# bias, the core and the trim array. The wires between the blocks run in
-# metal4 lanes across the blocks and metal3 up and down, at the heights of
-# the core's ports and on the free tracks between them, so the start-up's
-# frame and the lanes are set before the start-up is drawn.
+# corner, beside it and over the amplifier's open part, the amplifier
+# mirrored so that its ports face the bias, the core and the trim array.
+# The wires between the blocks run in metal4 lanes across the blocks and
+# in metal3 up and down. The lanes lie at the heights of the core's ports
+# and on the free tracks between them. The start-up's frame and the lanes
+# are set here, before the start-up is drawn.
 proc floorplan {} {
     global plan lane
     set plan(base) 0.1
