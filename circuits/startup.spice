@@ -12,12 +12,10 @@
 * the clamp below is overpowered (OK low).
 xmenp  ENB     EN      VDD     VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=1 cuts off-state leakage at 85 C
 xmenn  ENB     EN      VSS     VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage
-xmfrp1 FREEB   RELEASE VDD     VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND of RELEASE, OK and SEEN
+xmfrp1 FREEB   RELEASE VDD     VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND of RELEASE and OK
 xmfrp2 FREEB   OK      VDD     VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
 xmfrn1 FREEB   RELEASE FREEN   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmfrp3 FREEB   SEEN    VDD     VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmfrn2 FREEN   OK      FREEM   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
-xmfrn3 FREEM   SEEN    VSS     VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
+xmfrn2 FREEN   OK      VSS     VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
 xmhdp1 HOLDB   EN      VDD     VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ NAND of EN and FREEB
 xmhdp2 HOLDB   FREEB   VDD     VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42
 xmhdn1 HOLDB   EN      HOLDN   VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -153,22 +151,5 @@ xmokn1 OK      COPY    VSS     VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    a
 xmokn2 OK      COPY    VSS     VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy unit
 xmokc  OK      HOLD    VDD     VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum switch
 xmemg  VG      OK      VDD     VDD   sky130_fd_pr__pfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ several 100 uA, L=1 for low leakage into VG
-
-*------------------------------------------------------------------------------
-* Branch current seen
-*------------------------------------------------------------------------------
-* The release also waits for the copy to pass half the target. The kick of
-* the amplifier tail couples into the taps through the pair's gates and
-* lifts VX past the replica while VG still sits at VDD, so VX alone would
-* release with no branch current. The bias may not run yet when EN rises,
-* so LOW starts high from power-down and only the copy pulls it down.
-xmlwp  LOW     TARGET  VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=10   l=4    ad=2.9   as=2.9   pd=20.58 ps=20.58 $ mirror unit, half the target
-xmlwn1 LOW     COPY    VSS     VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy unit
-xmlwn2 LOW     COPY    VSS     VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ copy unit
-xmlwr  LOW     EN      VDD     VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ clears SEEN in power-down
-xmlwc1 LOW     HOLDB   LOWKEEP VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ keeps the release once made
-xmlwc2 LOWKEEP EN      VSS     VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ open in power-down
-xmsnp  SEEN    LOW     VDD     VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=1 cuts off-state leakage at 85 C
-xmsnn  SEEN    LOW     VSS     VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage
 
 .ends startup

@@ -1843,8 +1843,8 @@ proc startup {} {
     set push        1
     set ok          3
     set copy_units  4
-    set copy_w      5
-    set copy_l      8
+    set copy_w      8
+    set copy_l      20
     set release_w   2
     set release_l   0.5
     set unit_w      2

@@ -20,11 +20,14 @@ to about 0.61 V while VG still sits at VDD, so the VX comparator released the
 start-up with no branch current, and the amplifier then slewed VG down.
 
 Fix. The copy of M1 now has M1's own geometry, which closed tt and ss_cold
-(peak 603 mV and 606 mV, settling within 10 µs). The release also waits for
-the copy to pass half of the clamp's target current, and the bias kick is a
-weaker nfet of L = 8 µm. Three recorded attempts (wake bench at ff_hot,
-schematic) gave four, six and two of the six wakes above 660 mV, the last
-peaking at 1.81 V. The vref_peak row stays open at ff_hot with that figure.
-The remaining path is the amplifier sinking VG during the kick, which the
-next step must remove at its source, for example by holding the tail off
+(peak 603 mV and 606 mV, settling within 10 µs). Four recorded attempts at
+ff_hot followed (wake bench, schematic start-up with the other blocks
+extracted): the matched copy alone left four of six wakes near 1.83 V; a
+release that also waited for the copy to pass half of the clamp's target
+left all six there, because the target had barely started when the copy
+passed it; that gate with a weaker bias kick (an nfet of L = 8 µm in place
+of L = 1 µm) left two; the weaker kick without the gate left one wake at
+824 mV. The last is kept, and the vref_peak row stays open at ff_hot. The
+remaining path is the amplifier sinking VG during the kick, which must be
+removed at its source, for example by holding the amplifier's tail off
 until the bias has settled.

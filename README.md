@@ -151,8 +151,10 @@ OPEN means that everything that failed is on the pending list, which is the
 state of this cut.
 
 Table 4 lists the further targets. The recorded runs are too long for the
-sign-off run, and their results, misses too, are in doc/recorded_runs.rst
-and doc/headroom.rst.
+sign-off run, and their results, misses too, go into doc/ with the command
+that made them. This cut has recorded `make headroom` (doc/headroom.rst).
+The other three are built but not yet recorded on this cut's circuits, and
+stand in signoff/pending.
 
 | Target | What it does |
 |---|---|
