@@ -13,8 +13,7 @@ import sys
 import pya
 
 LAYERS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-WIDTH = 800
-HEIGHT = 800
+WIDTH = 1200
 
 
 def fail(message):
@@ -42,9 +41,10 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(png, WIDTH, HEIGHT)
+box = layout.cell(cell).dbbox()
+height = max(200, round(WIDTH * box.height() / box.width()))
+view.save_image(png, WIDTH, height)
 if not os.path.exists(png):
     fail(f"no picture written to {png}")
 
-box = layout.cell(cell).dbbox()
 print(f"{cell}: {box.width():.2f} um x {box.height():.2f} um, {box.width() * box.height() / 1e6:.5f} mm2")

@@ -64,6 +64,15 @@ counts. The other blocks are hand-written. layout/teal_anchor.tcl draws the
 drawn blocks with Magic's own device generators, placed and wired by
 coordinates, and `make layout` writes them into build/layout/.
 
+Figure 2 shows the drawn macro, from left to right the bias generator, the
+start-up, the error amplifier, the core and the trim array. The picture is
+made by scripts/layout_png.py from the GDS that `signoff extract
+signoff/teal_anchor_layout.toml teal_anchor` writes. The macro measures
+548.9 µm by 135.8 µm, 0.0746 mm² by the drawn configuration's area figure,
+against the plan's 0.04 mm².
+
+![Figure 2. The drawn macro](doc/teal_anchor_layout.png)
+
 ## 2 Results
 
 Table 2 gives the worst figure of each row of the specification over the
@@ -190,11 +199,12 @@ ff_hot still reach 1.81 V (doc/failures/startup_tap_kick_release.rst). The
 clamp's copy of M1 adds about 2.8 pF on VG, so the loop's unity-gain
 frequency at tt fell from 134 kHz to 102 kHz.
 
-The drawn macro is larger than the plan's 0.04 mm². The four drawn blocks
-take 0.068 mm² (13,907 µm² trim array, 25,910 µm² core, 13,724 µm² amplifier,
-14,475 µm² bias, from the drawn configuration's area figures), and resistor
-bodies set most of it. The top cell's floorplan places them in one row,
-about 0.083 mm² with the start-up's room.
+The drawn macro is larger than the plan's 0.04 mm². Its blocks take
+13,907 µm² (trim array), 25,910 µm² (core), 13,724 µm² (amplifier),
+14,475 µm² (bias) and 16,061 µm² (start-up, which partly overlaps its
+neighbours' empty corners) by the drawn configuration's area figures, and
+resistor bodies set most of it. The plan's figure would need the resistor
+arrays themselves reworked.
 
 Design failures met so far are described, each with its cause and fix, in
 doc/failures/. The design review findings and the runs that cover them are in
