@@ -39,9 +39,6 @@ set num_threads=1
 tran 20n 360u 0 100n
 set wr_singlescale
 set wr_vecnames
-* Ten digits print some neighbouring time points alike, which the post
-* script refuses as time that does not rise.
-set numdgt=15
 wrdata psr_tran.txt v(vdd) v(vref)
 .endc
 .end

@@ -45,9 +45,6 @@ set num_threads=1
 tran 1n 100u 0 20n
 set wr_singlescale
 set wr_vecnames
-* Ten digits print some neighbouring time points alike, which the post
-* script refuses as time that does not rise.
-set numdgt=15
 wrdata ripple.txt v(vdd) v(vref)
 .endc
 .end
