@@ -209,8 +209,8 @@ finding.
        The copy is compared with a reference of VEB over res_high_po, which
        tracks the release point, and the clamp sits at 0.53 to 0.86 of the
        final current. The bias kick is weaker. The wake bench peaks at
-       603 mV at tt and 605 mV at ss_cold, but at ff_hot two of six wakes
-       still reach 1.81 V (schematic), so the row stays open.
+       604 mV at tt and 607 mV at ss_cold, but at ff_hot one of six wakes
+       still reaches 1017 mV (extracted macro), so the row stays open.
      - vref_peak (every wake of the wake bench, now six with a 20 ns EN
        glitch) and vref_peak_power_on, at most 660 mV at every corner.
    * - DR17
@@ -271,7 +271,7 @@ what it found.
        by holding the amplifier's tail or output copy off until the bias
        runs, or by kicking the generator's NMOS side instead of VBP. The
        weaker kick of this cut only reduced the failing wakes at ff_hot
-       from four to two.
+       from four to one.
      - vref_peak at every corner, ``make crossings`` and
        ``make wake-mismatch``; the row stands in the pending list.
    * - DR21
@@ -291,7 +291,8 @@ what it found.
        falls by about a fifth.
      - minor
      - Counted, not removed: the loop bench takes the whole macro with the
-       start-up released, and gave 102 kHz at tt. Isolating the copy's
+       start-up released, and gave 94 to 111 kHz over the corners on the
+       extracted macro. Isolating the copy's
        gate at release would restore the margin.
      - loop_phase_margin and the printed unity-gain frequency at every
        corner, and the settling time that sets SETTLE_CYCLES.

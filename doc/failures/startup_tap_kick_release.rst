@@ -27,7 +27,8 @@ release that also waited for the copy to pass half of the clamp's target
 left all six there, because the target had barely started when the copy
 passed it; that gate with a weaker bias kick (an nfet of L = 8 µm in place
 of L = 1 µm) left two; the weaker kick without the gate left one wake at
-824 mV. The last is kept, and the vref_peak row stays open at ff_hot. The
+824 mV. The last is kept. On the extracted macro that wake reaches
+1017 mV (sign-off run), and the vref_peak row stays open at ff_hot. The
 remaining path is the amplifier sinking VG during the kick, which must be
 removed at its source, for example by holding the amplifier's tail off
 until the bias has settled.

@@ -78,47 +78,62 @@ against the plan's 0.04 mm².
 Table 2 gives the worst figure of each row of the specification over the
 corners that the row names (tt at 1.8 V and 27 °C, ss_cold at 1.62 V and
 −40 °C with high resistors and capacitors, ff_hot at 1.98 V and 85 °C with low
-ones). Every figure comes from the schematic with junction areas and
-estimated wire loads, made by `signoff sim signoff/teal_anchor.toml BENCH
---corner CORNER` on the first cut as committed here, one bench at one corner.
-The trim rows are the worst of 30 mismatch samples at each corner.
+ones). Every figure comes from the flat extraction of the whole drawn macro
+(capacitance only, wiring between the blocks included), made by the sign-off
+run of `make check` on a clean clone of this cut. The trim rows are the worst
+of 30 mismatch samples at each corner. The ripple rows come from the same
+extraction by `signoff sim signoff/teal_anchor.toml ripple --corner tt`, and
+their other corners from the schematic of the amplifier's repair, because the
+first clean-clone run stopped on a table-format fault of the ripple bench
+(see the commit that restored it).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vref_trimmed | ≤ 1.5% | 1.03% | 1.11% | 1.28% | trim |
-| trim_step | ≤ 0.8% | 0.788% | 0.789% | 0.788% | trim |
-| trim_range | ≥ 6% | 6.20% | 6.20% | 6.20% | trim |
-| tc_box (stretch 25) | ≤ 60 ppm/°C | 18.4 | 18.1 | 19.6 | tc |
-| vref_typical | 591 to 609 mV | 602.8 mV | | | wake |
-| vref_untrimmed | 564 to 636 mV | 602.8 mV | 602.2 mV | 600.9 mV | wake |
-| psr_dc | ≤ −50 dB | −74.4 dB | −66.3 dB | −82.2 dB | psr |
-| psr_10k | ≤ −30 dB | −49.9 dB | −47.3 dB | −51.4 dB | psr |
-| psr_tran_10k | ≤ −30 dB | −49.9 dB | −47.3 dB | −51.4 dB | psr_tran |
-| ripple_1m | ≤ 1% | 0.38% | 0.43% | 0.39% | ripple |
-| idd_active | ≤ 12 µA | 6.52 µA | | | wake |
-| ready_time | ≤ 50 µs | 32.5 µs | 32.5 µs | 32.5 µs | wake |
-| ready_accuracy | ≤ 1% | 0.0015% | 0.026% | 0.0044% | wake |
-| power_on | 564 to 636 mV | 602.8 mV | 602.2 mV | 600.9 mV | power_on |
-| power_on_ready_accuracy (own row) | ≤ 1% | 0.0030% | 0.020% | 0.0039% | power_on |
-| loop_phase_margin | ≥ 45° | 60.7° | 60.4° | 62.8° | loop |
+| vref_trimmed | ≤ 1.5% | 0.97% | 0.67% | 0.94% | trim |
+| trim_step | ≤ 0.8% | 0.787% | 0.787% | 0.787% | trim |
+| trim_range | ≥ 6% | 6.20% | 6.21% | 6.20% | trim |
+| tc_box (stretch 25) | ≤ 60 ppm/°C | 18.8 | 18.3 | 20.4 | tc |
+| vref_typical | 591 to 609 mV | 603.0 mV | | | wake |
+| vref_untrimmed | 564 to 636 mV | 603.0 mV | 602.3 mV | 601.3 mV | wake |
+| psr_dc | ≤ −50 dB | −70.8 dB | −63.7 dB | −77.2 dB | psr |
+| psr_10k | ≤ −30 dB | −49.2 dB | −47.1 dB | −50.7 dB | psr |
+| psr_tran_10k | ≤ −30 dB | −49.0 dB | −47.0 dB | −50.5 dB | psr_tran |
+| ripple_1m | ≤ 1% | 0.22% | 0.25% (schematic) | 0.17% (schematic) | ripple |
+| idd_active | ≤ 12 µA | 7.16 µA | | | wake |
+| ready_time | ≤ 50 µs | 33.0 µs | 33.0 µs | 32.5 µs | wake |
+| ready_accuracy | ≤ 1% | 0.0046% | 0.034% | 0.0041% | wake |
+| power_on | 564 to 636 mV | 603.0 mV | 602.3 mV | 601.3 mV | power_on |
+| loop_phase_margin | ≥ 45° | 71.3° | 68.3° | 73.5° | loop |
 | model_agreement | ≤ 15% | not built | | | model |
 | sequencer_bench, sequencer_reset | 0 | not built | | | sequencer |
 | flow rows | slack ≥ 0, no violation | not built | | | flow |
 
-The wake bench wakes five times, once from a full power-down and then after
-power-downs of 0.3, 0.2, 1 and 10 µs, and the ready rows take the worst wake.
-The power_on figures are the worse of the 1 µs and 100 µs ramps. Table 2a
-gives further figures of the same runs.
+Table 2a gives the rows of the project's own, from the same runs.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| vref_spread | σ ≤ 1.5% | 1.15% | 1.18% | 1.12% | trim, 30 samples |
+| vref_peak | ≤ 660 mV | 603.9 mV | 607.3 mV | 1017 mV, missed | wake |
+| vref_peak_power_on | ≤ 660 mV | 604.0 mV | 605.3 mV | 602.2 mV | power_on |
+| power_on_ready_accuracy | ≤ 1% | 0.0008% | 0.032% | 0.0031% | power_on |
+| ripple_100k | ≤ 1% | 0.49% | 0.56% (schematic) | 0.33% (schematic) | ripple |
+| idd_off | ≤ 20 nA | 1.5 nA | 1.0 nA | 6.0 nA | wake |
+| macro_vref (drawn configuration) | 564 to 636 mV | 602.6 mV | 602.5 mV | 601.1 mV | macro_vref |
+
+The wake bench wakes six times, once from a full power-down, then after
+power-downs of 0.3, 0.2, 1 and 10 µs and after a 20 ns EN glitch, and the
+ready and peak rows take the worst wake. The power_on figures are the worse
+of the 1 µs and 100 µs ramps. Table 2b gives further figures of the same
+runs.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| loop unity-gain frequency | 187 kHz | 174 kHz | 191 kHz | loop |
-| DC loop gain | 75.5 dB | 76.4 dB | 58.5 dB | loop |
-| EN to VREF inside its 1% band, first wake | 11.6 µs | 17.2 µs | 7.5 µs | wake |
-| supply current after settling | 6.52 µA | 5.39 µA | 8.02 µA | wake |
-| VREF at code 1000, 27 °C | 602.8 mV | 603.5 mV | 602.2 mV | tc |
-| temperature bow, 27 °C against the mid-range | 0.69 mV | 0.68 mV | 0.73 mV | tc |
-| worst VDS − VDSsat, headroom points | 72 mV at 1.57 V | | 41 mV at 1.62 V | headroom |
+| loop unity-gain frequency | 101 kHz | 111 kHz | 94 kHz | loop |
+| DC loop gain | 87.7 dB | 86.8 dB | 84.0 dB | loop |
+| EN to VREF inside its 1% band, worst wake | 10.7 µs | 12.6 µs | 12.4 µs | wake |
+| supply current after settling | 7.16 µA | 5.84 µA | 8.76 µA | wake |
+| VREF at code 1000, 27 °C | 603.0 mV | 603.7 mV | 602.4 mV | tc |
+| temperature bow, 27 °C against the mid-range | 0.70 mV | 0.69 mV | 0.77 mV | tc |
 
 ## 3 Pins
 
@@ -194,10 +209,12 @@ TYPICAL_BOW_MV = 0.7 in benches/trim.py.
 The wake-up peak at ff_hot is the main open item. The start-up clamp holds
 the core between its release current and its final current, but while the
 bias start-up kicks VBP low the amplifier's tail jumps, the pair couples the
-jump into the taps, and the amplifier sinks VG. Two of the six wakes at
-ff_hot still reach 1.81 V (doc/failures/startup_tap_kick_release.rst). The
+jump into the taps, and the amplifier sinks VG. One of the six wakes at
+ff_hot still reaches 1017 mV on the extracted macro
+(doc/failures/startup_tap_kick_release.rst). The
 clamp's copy of M1 adds about 2.8 pF on VG, so the loop's unity-gain
-frequency at tt fell from 134 kHz to 102 kHz.
+frequency is 94 to 111 kHz over the corners, under the plan's 100 kHz at
+ff_hot, though its phase margin stays at 68° or more (design review DR22).
 
 The drawn macro is larger than the plan's 0.04 mm². Its blocks take
 13,907 µm² (trim array), 25,910 µm² (core), 13,724 µm² (amplifier),
