@@ -81,11 +81,7 @@ corners that the row names (tt at 1.8 V and 27 °C, ss_cold at 1.62 V and
 ones). Every figure comes from the flat extraction of the whole drawn macro
 (capacitance only, wiring between the blocks included), made by the sign-off
 run of `make check` on a clean clone of this cut. The trim rows are the worst
-of 30 mismatch samples at each corner. The ripple rows come from the same
-extraction by `signoff sim signoff/teal_anchor.toml ripple --corner tt`, and
-their other corners from the schematic of the amplifier's repair, because the
-first clean-clone run stopped on a table-format fault of the ripple bench
-(see the commit that restored it).
+of 30 mismatch samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -98,7 +94,7 @@ first clean-clone run stopped on a table-format fault of the ripple bench
 | psr_dc | ≤ −50 dB | −70.8 dB | −63.7 dB | −77.2 dB | psr |
 | psr_10k | ≤ −30 dB | −49.2 dB | −47.1 dB | −50.7 dB | psr |
 | psr_tran_10k | ≤ −30 dB | −49.0 dB | −47.0 dB | −50.5 dB | psr_tran |
-| ripple_1m | ≤ 1% | 0.22% | 0.25% (schematic) | 0.17% (schematic) | ripple |
+| ripple_1m | ≤ 1% | 0.22% | 0.29% | 0.19% | ripple |
 | idd_active | ≤ 12 µA | 7.16 µA | | | wake |
 | ready_time | ≤ 50 µs | 33.0 µs | 33.0 µs | 32.5 µs | wake |
 | ready_accuracy | ≤ 1% | 0.0046% | 0.034% | 0.0041% | wake |
@@ -116,7 +112,7 @@ Table 2a gives the rows of the project's own, from the same runs.
 | vref_peak | ≤ 660 mV | 603.9 mV | 607.3 mV | 1017 mV, missed | wake |
 | vref_peak_power_on | ≤ 660 mV | 604.0 mV | 605.3 mV | 602.2 mV | power_on |
 | power_on_ready_accuracy | ≤ 1% | 0.0008% | 0.032% | 0.0031% | power_on |
-| ripple_100k | ≤ 1% | 0.49% | 0.56% (schematic) | 0.33% (schematic) | ripple |
+| ripple_100k | ≤ 1% | 0.49% | 0.68% | 0.40% | ripple |
 | idd_off | ≤ 20 nA | 1.5 nA | 1.0 nA | 6.0 nA | wake |
 | macro_vref (drawn configuration) | 564 to 636 mV | 602.6 mV | 602.5 mV | 601.1 mV | macro_vref |
 
