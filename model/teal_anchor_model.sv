@@ -1,0 +1,100 @@
+//==============================================================================
+// teal_anchor_model.sv
+// Real-number model of the teal-anchor reference macro
+//==============================================================================
+
+`timescale 1ns / 1ps
+
+module teal_anchor_model #(
+  // Wake-up, from block simulations at the corner in use
+  parameter real DELAY_NS      = 2000.0,
+  parameter real SLEW_V_PER_US = 0.3,
+  parameter real TAU_NS        = 2500.0,
+
+  // Final value
+  parameter real VREF_NOMINAL  = 0.600,
+  parameter real TRIM_STEP     = 0.0063,
+  parameter real PSR_DC_DB     = -60.0,
+  parameter real VDD_VOLTS     = 1.8,
+
+  // Power-down through R3 and the 1 pF load
+  parameter real TAU_OFF_NS    = 420.0,
+
+  parameter real STEP_NS       = 10.0,
+  parameter int  SETTLE_CYCLES = 30
+) (
+  input  logic       vdd,
+  input  logic       en,
+  input  logic [3:0] trim,
+  input  logic       clk,
+  input  logic       rst_n,
+  output real        vref,
+  output logic       ready
+);
+
+  //----------------------------------------------------------------------------
+  // Final value
+  //----------------------------------------------------------------------------
+
+  // VREF_final = VREF_NOMINAL * (1 + TRIM_STEP * (code - 8)) + A_psr * (VDD - 1.8)
+  function automatic real final_value(input logic [3:0] code);
+    return VREF_NOMINAL * (1.0 + TRIM_STEP * ($itor(code) - 8.0))
+         + 10.0 ** (PSR_DC_DB / 20.0) * (VDD_VOLTS - 1.8);
+  endfunction
+
+  //----------------------------------------------------------------------------
+  // Wake-up and power-down
+  //----------------------------------------------------------------------------
+
+  // After DELAY_NS the output rises at the slew limit until its distance
+  // from the final value is SLEW * TAU, where the exponential's own slope
+  // equals the slew limit, and then settles with TAU. A dead supply or EN
+  // low lets VREF decay through R3.
+  logic running;
+  real  since_ns;
+
+  assign running = vdd && en;
+
+  initial begin
+    vref     = 0.0;
+    since_ns = 0.0;
+  end
+
+  always @(posedge running) since_ns = 0.0;
+
+  always #(STEP_NS) begin : step
+    real slew_v_per_ns;
+    real knee;
+    real vref_final;
+
+    slew_v_per_ns = SLEW_V_PER_US / 1000.0;
+    knee          = slew_v_per_ns * TAU_NS;
+    vref_final    = final_value(trim);
+
+    if (!running) begin
+      vref = vref * $exp(-STEP_NS / TAU_OFF_NS);
+    end else begin
+      since_ns = since_ns + STEP_NS;
+      if (since_ns > DELAY_NS) begin
+        if (vref_final - vref > knee)
+          vref = vref + slew_v_per_ns * STEP_NS;
+        else
+          vref = vref_final - (vref_final - vref) * $exp(-STEP_NS / TAU_NS);
+      end
+    end
+  end
+
+  //----------------------------------------------------------------------------
+  // Wake-up sequencer
+  //----------------------------------------------------------------------------
+
+  wake_sequencer #(
+    .SETTLE_CYCLES(SETTLE_CYCLES)
+  ) sequencer (
+    .clk  (clk),
+    .rst_n(rst_n & vdd),
+    .en   (en),
+    .ready(ready)
+  );
+
+endmodule
