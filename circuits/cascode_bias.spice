@@ -103,8 +103,12 @@ xcvcn  VCN    VSS                 sky130_fd_pr__cap_mim_m3_1  w=10   l=10       
 *------------------------------------------------------------------------------
 * SENSE is pulled up by a weak standard-VT stack whose gate is VCN. With no
 * generator current VCN sits at VSS, the stack pulls SENSE high and the
-* kick device drags VBP down. Once the generator runs, VCN shuts the stack
-* and the VBN copy holds SENSE at VSS.
+* kick device drags VBP down. VCN is xmpb's drain, so it rises as soon as
+* the PMOS side conducts, and the detector on VCN ends the kick then. A
+* detector on VBN waits for RN to charge VBN's gates, about 1 us, while
+* the kick pulls VBP far below its final level and the amplifier's tail
+* jumps (design review DR20). Once the generator runs, VCN shuts the stack
+* and holds SENSE at VSS.
 xmsen  SUPA   ENB    VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ off in power-down
 xmsw1  SUPB   VCN    SUPA   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
 xmsw2  SUPC   VCN    SUPB   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
@@ -112,8 +116,9 @@ xmsw3  SUPD   VCN    SUPC   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0
 xmsw4  SUPE   VCN    SUPD   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
 xmsw5  SUPF   VCN    SUPE   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
 xmsw6  SENSE  VCN    SUPF   VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ long weak pull-up
-xmsns  SENSE  VBN    VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ twice the generator current, wins over the stack
+xmsns  SENSE  VCN    VSS    VSS   sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ wide, wins over the stack once VCN lifts
 xmkick VBP    SENSE  VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ weak kick on VBP, L=8
+xmkcp  VCP    SENSE  VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.122 as=0.122 pd=1.42  ps=1.42  $ drops VCP from VDD, which xmnp alone slews in 20 us
 
 *------------------------------------------------------------------------------
 * Power-down clamps

@@ -267,13 +267,14 @@ what it found.
        7.5 V/µs. VREF then passes 660 mV after 30 ns at tt and ff_hot,
        faster than the start-up's overload detector can reverse VG.
      - serious
-     - Not fixed yet. The sink must be stopped at its source, for example
-       by holding the amplifier's tail or output copy off until the bias
-       runs, or by kicking the generator's NMOS side instead of VBP. The
-       weaker kick of this cut only reduced the failing wakes at ff_hot
-       from four to one.
-     - vref_peak at every corner, ``make crossings`` and
-       ``make wake-mismatch``; the row stands in the pending list.
+     - Fixed at the source. The kick's detector in cascode_bias senses
+       VCN, which rises as soon as the generator's PMOS side conducts, in
+       place of VBN, which RN delays by about 1 µs. The kick ends within
+       about 0.2 µs, so VBP and the tail no longer run far past their
+       final values. A second weak kick discharges VCP, which the
+       generator's current alone slews in about 20 µs.
+     - vref_peak and vref_peak_power_on at every corner, ``make
+       crossings`` and ``make wake-mismatch``.
    * - DR21
      - An EN-low pulse shorter than a clock period can fall between two
        clock edges, so a sequencer that samples EN would keep READY high

@@ -1448,7 +1448,7 @@ proc cascode_bias {} {
     channel T3     [expr {$top - 9 * 0.8}] {SENSE VBP ENB ENBUF VCN VBN VSS RS VC VCP}
     set nmos_y     [expr {$track(T3,SENSE) - 0.8 - $sense_w / 2.0 - 0.155}]
     set sub_low  [expr {$nmos_y - $sense_w / 2.0 - 0.255 - 0.65}]
-    channel T4     [expr {$sub_low - 0.8 - 3 * 0.8}] {VBN SENSE EN ENB}
+    channel T4     [expr {$sub_low - 0.8 - 3 * 0.8}] {VCN SENSE EN ENB}
 
     set vss_units  [expr {$rs_units + $rn_units + 2}]
     set vdd_units  [expr {$rc_units + $rp_units + 2}]
@@ -1592,10 +1592,11 @@ proc cascode_bias {} {
     # Start-up sense and kick, enable inverter and buffer, clamps
     set nmos_right [fets [expr {$block + 1.0}] $nmos_y [list \
         xmsns  $sense   $sense_w   $sense_l    xmkick $kick    $kick_w    $kick_l \
+        xmkcp  $kick    $kick_w    $kick_l \
         xmenn  $nenable $enable_nw $enable_nl  xmbfn  $nenable $enable_nw $enable_nl \
         xmcvcn $nclamp  $clamp_w   $clamp_l    xmcvbn $nclamp  $clamp_w   $clamp_l \
         xmcsns $nclamp  $clamp_w   $clamp_l]]
-    foreach {name drain gate} {xmsns SENSE VBN  xmkick VBP SENSE  xmenn ENB EN  xmbfn ENBUF ENB
+    foreach {name drain gate} {xmsns SENSE VCN  xmkick VBP SENSE  xmkcp VCP SENSE  xmenn ENB EN  xmbfn ENBUF ENB
                                xmcvcn VCN ENB  xmcvbn VBN ENB  xmcsns SENSE ENB} {
         hookup $name T3 VSS $drain T4 $gate
     }
@@ -1636,7 +1637,7 @@ proc cascode_bias {} {
     set x [expr {max($well_right, $nmos_edge) + 1.0}]
     foreach {net channels} {
         RS    {T0 T2 T3}     VSS   {T0 T2 T3}     VDD   {T0 T1}
-        EN    {T0 T2 T4}     VCN   {T0 T1 T3}     VBN   {T0 T2 T3 T4}
+        EN    {T0 T2 T4}     VCN   {T0 T1 T3 T4}  VBN   {T0 T2 T3}
         VBP   {T0 T1 T3}     VC    {T0 T1 T2 T3}  VCP   {T0 T1 T3}
         SENSE {T1 T3 T4}     ENB   {T1 T2 T3 T4}  ENBUF {T1 T2 T3}
     } {
@@ -1646,7 +1647,7 @@ proc cascode_bias {} {
 
     # The empty corner under the transistor block, where the start-up's
     # foot goes: right of the VDD array's well and below channel T4
-    set ::corner [list [expr {$vdd_right + 0.27}] [expr {$track(T4,VBN) - 0.16}]]
+    set ::corner [list [expr {$vdd_right + 0.27}] [expr {$track(T4,VCN) - 0.16}]]
 
     # Ports on the right edge, on the tracks of channel T0
     set edge [expr {$x + 0.5}]
