@@ -15,7 +15,7 @@ RECORDED  := benches/recorded.toml
 comma     := ,
 CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_lowrc_cold,ff_highrc_hot
 
-.PHONY: all rtl layout test signoff check wake headroom trim200 crossings wake-mismatch clean
+.PHONY: all rtl layout test signoff check wake sequencer headroom trim200 crossings wake-mismatch clean
 
 all: rtl
 
@@ -50,6 +50,10 @@ check: rtl layout
 # Wake-up at typical: VREF, settling time and READY
 wake: rtl
 	$(SIM) wake --corner tt
+
+# Sequencer testbench and reset test in Icarus, at the three model corners
+sequencer: rtl
+	$(SIM) sequencer --corner tt
 
 # Saturation margin of every device at the three corners, at ss_cold with
 # 1.57 V and ff_hot with 1.62 V, and at the crossing corners of
