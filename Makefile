@@ -15,7 +15,7 @@ RECORDED  := benches/recorded.toml
 comma     := ,
 CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_lowrc_cold,ff_highrc_hot
 
-.PHONY: all rtl layout test signoff check wake headroom trim200 crossings wake-mismatch clean
+.PHONY: all rtl layout test signoff check wake model headroom trim200 crossings wake-mismatch clean
 
 all: rtl
 
@@ -50,6 +50,11 @@ check: rtl layout
 # Wake-up at typical: VREF, settling time and READY
 wake: rtl
 	$(SIM) wake --corner tt
+
+# Model against the extracted macro at typical: delay, slew, tau and the
+# settling times of both
+model: layout
+	$(SIM) model --corner tt --out $(BUILD)/model -j 1
 
 # Saturation margin of every device at the three corners, at ss_cold with
 # 1.57 V and ff_hot with 1.62 V, and at the crossing corners of

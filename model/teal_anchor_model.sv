@@ -36,10 +36,14 @@ module teal_anchor_model #(
   // Final value
   //----------------------------------------------------------------------------
 
+  // R3 against its value at code 1000
+  function automatic real trim_scale(input logic [3:0] code);
+    return 1.0 + TRIM_STEP * ($itor(code) - 8.0);
+  endfunction
+
   // VREF_final = VREF_NOMINAL * (1 + TRIM_STEP * (code - 8)) + A_psr * (VDD - 1.8)
   function automatic real final_value(input logic [3:0] code);
-    return VREF_NOMINAL * (1.0 + TRIM_STEP * ($itor(code) - 8.0))
-         + 10.0 ** (PSR_DC_DB / 20.0) * (VDD_VOLTS - 1.8);
+    return VREF_NOMINAL * trim_scale(code) + 10.0 ** (PSR_DC_DB / 20.0) * (VDD_VOLTS - 1.8);
   endfunction
 
   //----------------------------------------------------------------------------
@@ -48,8 +52,9 @@ module teal_anchor_model #(
 
   // After DELAY_NS the output rises at the slew limit until its distance
   // from the final value is SLEW * TAU, where the exponential's own slope
-  // equals the slew limit, and then settles with TAU. A dead supply or EN
-  // low lets VREF decay through R3.
+  // equals the slew limit, and then settles with TAU. The ramp is the
+  // mirror current's rise across R3, so SLEW_V_PER_US holds at code 1000
+  // and scales with R3. A dead supply or EN low lets VREF decay through R3.
   logic running;
   real  since_ns;
 
@@ -67,7 +72,7 @@ module teal_anchor_model #(
     real knee;
     real vref_final;
 
-    slew_v_per_ns = SLEW_V_PER_US / 1000.0;
+    slew_v_per_ns = SLEW_V_PER_US / 1000.0 * trim_scale(trim);
     knee          = slew_v_per_ns * TAU_NS;
     vref_final    = final_value(trim);
 

@@ -1,0 +1,357 @@
+#!/usr/bin/env python3
+#==============================================================================
+# model.py
+# Model parameters from transistors, Icarus run, comparison
+#==============================================================================
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import model_measure as measure
+from loop import LoopError, cells_with_top
+from netlist import NetlistError, command_inputs, logical_lines
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model" / "teal_anchor_model.sv"
+SEQUENCER = ROOT / "rtl" / "wake_sequencer.sv"
+TOP = "teal_anchor"
+PROBE = "teal_anchor_probe"
+PROBE_NET = "vg"
+
+# Timing of every transient, in seconds
+EN_AT = 1e-6
+RUN_AFTER_EN = 24e-6
+FINAL_WINDOW = 2e-6
+BAND = 0.01
+
+# Parameter run and compared run
+PARAMETER_CODE = 0b0000
+COMPARED_CODE = 0b1000
+
+# Closed-loop step. A current into VG acts as an input offset of the
+# amplifier, so VREF moves to a new value (about 6 mV lower at tt for 10 nA)
+# through the loop's own settling, not through R3 and the load.
+STEP_AT = 2e-6
+STEP_CURRENT = 10e-9
+STEP_RUN = 16e-6
+PRE_STEP_WINDOW = 1e-6
+VREF_WORKING = (0.5, 0.7)
+
+# Model's own defaults that the comparison keeps
+TRIM_STEP = 0.0063
+PSR_DC_DB = -60.0
+SAMPLE_NS = 1.0
+
+FIGURES = ("settle_error_pct", "delay_ns", "slew_v_per_us", "tau_ns",
+           "t_settle_transistor_us", "t_settle_model_us")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+#------------------------------------------------------------------------------
+# Netlists and decks
+#------------------------------------------------------------------------------
+
+def probe_top(text):
+    """A copy of the top, named teal_anchor_probe, with VG as a last port."""
+    lines = logical_lines(text)
+    start = next((index for index, line in enumerate(lines)
+                  if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == TOP), None)
+    if start is None:
+        raise BenchError(f"no subcircuit {TOP} in the netlist")
+    stop = next((index for index in range(start + 1, len(lines))
+                 if lines[index].split()[0].lower() == ".ends"), None)
+    if stop is None:
+        raise BenchError(f"subcircuit {TOP} has no .ends")
+
+    header = lines[start].split()
+    ports = [field for field in header[2:] if "=" not in field]
+    if PROBE_NET in (port.lower() for port in ports):
+        raise BenchError("VG is already a port of the top")
+    body = lines[start + 1:stop]
+    if not any(PROBE_NET in (field.lower() for field in line.split()[1:]) for line in body):
+        raise BenchError("no device of the top is on VG")
+
+    probe = [f".subckt {PROBE} {' '.join(ports)} {PROBE_NET}"] + body + [f".ends {PROBE}"]
+    return "\n".join(lines + [""] + probe) + "\n"
+
+
+def logic_sources(code):
+    lines = []
+    for bit in range(4):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"vtrim{bit}  t{bit}_drive  0     dc {level}")
+        lines.append(f"rtrim{bit}  t{bit}_drive  t{bit}    1k")
+    return "\n".join(lines)
+
+
+def startup_deck(header, netlist, code, table):
+    stop = EN_AT + RUN_AFTER_EN
+    return f"""model bench: wake-up from power-down at code {code:04b}
+.include {header}
+.include {netlist}
+
+* Supply, and EN after a power-down as long as the operating point's
+vsupply  vdd        0     dc {{vdd}}
+ven      en_drive   0     pwl(0 0 {EN_AT:g} 0 {EN_AT + 5e-9:g} {{vdd}})
+ren      en_drive   en    1k
+{logic_sources(code)}
+
+* Macro and its gate load
+xdut     vdd 0 en t0 t1 t2 t3 vref {TOP}
+cload    vref 0 1p
+
+.control
+set num_threads=1
+save v(en) v(vref)
+tran 10n {stop:g} 0 50n
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata {table} v(en) v(vref)
+.endc
+.end
+"""
+
+
+def step_deck(header, netlist, table):
+    stop = STEP_AT + STEP_RUN
+    return f"""model bench: closed-loop step of a current into VG at code {COMPARED_CODE:04b}
+.include {header}
+.include {netlist}
+
+* Supply and logic drivers, running
+vsupply  vdd        0     dc {{vdd}}
+ven      en_drive   0     dc {{vdd}}
+ren      en_drive   en    1k
+{logic_sources(COMPARED_CODE)}
+
+* Macro with VG brought out, and its gate load
+xdut     vdd 0 en t0 t1 t2 t3 vref vg {PROBE}
+cload    vref 0 1p
+
+* Current step into VG
+istep    0          vg    pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 10e-9:g} {STEP_CURRENT:g})
+
+* The core also balances with no current, so the operating point is
+* steered onto the working state
+.nodeset v(vg)={{vdd-0.7}} v(vref)=0.6
+
+* The tail is fitted down to a thirtieth of a deviation of a few mV
+.options reltol=1e-5 abstol=1e-13 vntol=1e-8
+
+.control
+set num_threads=1
+save v(vref)
+tran 5n {stop:g} 0 20n
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata {table} v(vref)
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {deck.name}")
+    for bad in ("Timestep too small", "singular matrix", "aborted"):
+        if bad in result.stdout + result.stderr:
+            raise BenchError(f"ngspice reported '{bad}' on {deck.name}")
+
+
+def checked_table(path, columns, stop):
+    table = measure.read_table(path, columns)
+    if abs(table["time"][-1] - stop) > 1e-9:
+        raise BenchError(f"{path.name} ends at {table['time'][-1]:.6g} s, not {stop:.6g} s")
+    return table
+
+
+#------------------------------------------------------------------------------
+# Transistor runs
+#------------------------------------------------------------------------------
+
+def wake_up(folder, header, netlist, code):
+    name = f"wake_{code:04b}"
+    run_ngspice(folder, name, startup_deck(header, netlist, code, f"{name}.txt"))
+    return checked_table(folder / f"{name}.txt", ["v(en)", "v(vref)"], EN_AT + RUN_AFTER_EN)
+
+
+def ramp_parameters(table, vdd):
+    """Delay and slope of the start-up ramp, and the run's final value."""
+    edge, final, _ = measure.settle_after_enable(table, "v(en)", "v(vref)", vdd / 2, FINAL_WINDOW, BAND)
+    delay, slope = measure.ramp(table["time"], table["v(vref)"], final, edge)
+    return delay, slope, final
+
+
+def step_response(folder, header, netlist):
+    run_ngspice(folder, "step", step_deck(header, netlist, "step.txt"))
+    table = checked_table(folder / "step.txt", ["v(vref)"], STEP_AT + STEP_RUN)
+    time, vref = table["time"], table["v(vref)"]
+    before = measure.mean(time, vref, STEP_AT - PRE_STEP_WINDOW, STEP_AT)
+    if not VREF_WORKING[0] < before < VREF_WORKING[1]:
+        raise BenchError(f"VREF is {before:.4f} V before the step, not at its working point")
+    after = measure.mean(time, vref, time[-1] - FINAL_WINDOW, time[-1])
+    fit = measure.tail_fit(time, [value - after for value in vref], STEP_AT)
+    if fit.stop > time[-1] - FINAL_WINDOW:
+        raise BenchError("the fitted tail runs into the window of the final value")
+    return before, fit
+
+
+#------------------------------------------------------------------------------
+# Model run
+#------------------------------------------------------------------------------
+
+def model_testbench(parameters, code, table):
+    settings = ",\n    ".join(f".{name}({value:.9g})" for name, value in parameters.items())
+    en_ns = 1e9 * EN_AT
+    stop_ns = 1e9 * (EN_AT + RUN_AFTER_EN)
+    return f"""`timescale 1ns / 1ps
+
+module model_bench;
+
+  logic       vdd   = 1'b1;
+  logic       en    = 1'b0;
+  logic       clk   = 1'b0;
+  logic       rst_n = 1'b1;
+  logic [3:0] trim  = 4'b{code:04b};
+  real        vref;
+  logic       ready;
+  integer     dump;
+
+  teal_anchor_model #(
+    {settings}
+  ) dut (
+    .vdd(vdd), .en(en), .trim(trim), .clk(clk), .rst_n(rst_n), .vref(vref), .ready(ready)
+  );
+
+  always #500 clk = ~clk;
+
+  // EN rises off the model's step grid, so its order against a step is fixed
+  initial begin
+    dump = $fopen("{table}", "w");
+    $fwrite(dump, "time v(en) v(vref)\\n");
+    #({en_ns + 0.5:.1f}) en = 1'b1;
+  end
+
+  initial begin
+    #({SAMPLE_NS / 2:g});
+    while ($realtime < {stop_ns:.1f}) begin
+      $fwrite(dump, "%.12e %0d %.12e\\n", $realtime * 1e-9, en, vref);
+      #({SAMPLE_NS:g});
+    end
+    $fclose(dump);
+    $finish;
+  end
+
+endmodule
+"""
+
+
+def model_run(folder, parameters, code):
+    (folder / "model_bench.sv").write_text(model_testbench(parameters, code, "model.txt"))
+    compiled = folder / "model_bench.vvp"
+    commands = [["iverilog", "-g2012", "-o", compiled.name, "model_bench.sv", str(MODEL), str(SEQUENCER)],
+                ["vvp", "-n", compiled.name]]
+    with open(folder / "icarus.log", "w") as log:
+        for command in commands:
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+            log.write(result.stdout + result.stderr)
+            if result.returncode != 0:
+                raise BenchError(f"{command[0]} exited with {result.returncode}")
+    stop = EN_AT + RUN_AFTER_EN - SAMPLE_NS * 1e-9 / 2
+    table = measure.read_table(folder / "model.txt", ["v(en)", "v(vref)"])
+    if table["time"][-1] < stop - 1e-12:
+        raise BenchError(f"model.txt ends at {table['time'][-1]:.6g} s")
+    return table
+
+
+#------------------------------------------------------------------------------
+# Bench
+#------------------------------------------------------------------------------
+
+def measure_all(folder, header, netlist, vdd):
+    parameter_run = wake_up(folder, header, netlist, PARAMETER_CODE)
+    delay, slope, final_parameter = ramp_parameters(parameter_run, vdd)
+
+    probe = folder / "model_cells.spice"
+    probe.write_text(probe_top(cells_with_top(Path(netlist).read_text())))
+    vref_compared, fit = step_response(folder, header, probe.name)
+
+    # The ramp is the mirror current's rise times R3, so the model scales it
+    # with the code. Its slew is the one at the nominal code.
+    slew = slope * vref_compared / final_parameter
+    nominal = vref_compared - 10 ** (PSR_DC_DB / 20) * (vdd - 1.8)
+    parameters = {
+        "DELAY_NS": 1e9 * delay,
+        "SLEW_V_PER_US": 1e-6 * slew,
+        "TAU_NS": 1e9 * fit.tau,
+        "VREF_NOMINAL": nominal,
+        "TRIM_STEP": TRIM_STEP,
+        "PSR_DC_DB": PSR_DC_DB,
+        "VDD_VOLTS": vdd,
+    }
+
+    compared_run = wake_up(folder, header, netlist, COMPARED_CODE)
+    _, final_transistor, settle_transistor = measure.settle_after_enable(
+        compared_run, "v(en)", "v(vref)", vdd / 2, FINAL_WINDOW, BAND)
+
+    model_table = model_run(folder, parameters, COMPARED_CODE)
+    _, final_model, settle_model = measure.settle_after_enable(
+        model_table, "v(en)", "v(vref)", 0.5, FINAL_WINDOW, BAND)
+
+    return {
+        "settle_error_pct": 100 * abs(settle_model - settle_transistor) / settle_transistor,
+        "delay_ns": 1e9 * delay,
+        "slew_v_per_us": 1e-6 * slew,
+        "tau_ns": 1e9 * fit.tau,
+        "t_settle_transistor_us": 1e6 * settle_transistor,
+        "t_settle_model_us": 1e6 * settle_model,
+        "tau_fit_r2": fit.r2,
+        "vref_final_transistor_mv": 1e3 * final_transistor,
+        "vref_final_model_mv": 1e3 * final_model,
+        "vref_code0000_mv": 1e3 * final_parameter,
+    }
+
+
+def main():
+    inputs = command_inputs("model")
+    if inputs is None:
+        return 2
+    folder, header, netlist = inputs
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError:
+        print("model: SIGNOFF_VDD is not set; run through the sign-off command", file=sys.stderr)
+        return 2
+    except ValueError:
+        print(f"model: SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']!r}", file=sys.stderr)
+        return 2
+
+    try:
+        figures = measure_all(folder, header, netlist, vdd)
+    except (BenchError, measure.MeasureError, LoopError, NetlistError, OSError) as error:
+        print(f"model: {error}; see the logs in {folder}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,321 @@
+#==============================================================================
+# test_model.py
+# Tests of the model bench's measurements and model run
+#==============================================================================
+
+import math
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model
+import model_measure as measure
+
+
+def uneven_time(stop, points):
+    # Uneven steps, as ngspice takes them
+    time, instant = [], 0.0
+    base = stop / points
+    for index in range(points * 2):
+        time.append(instant)
+        instant += base * (0.6 if index % 3 else 1.3)
+        if instant > stop:
+            break
+    time.append(stop)
+    return time
+
+
+def wake(time, start, delay, slope, final, tau):
+    """Dead time, a ramp of the given slope, then an exponential from SLEW*TAU off."""
+    knee = slope * tau
+    ramp_end = start + delay + (final - knee) / slope
+    values = []
+    for t in time:
+        if t < start + delay:
+            values.append(0.0)
+        elif t < ramp_end:
+            values.append(slope * (t - start - delay))
+        else:
+            values.append(final - knee * math.exp(-(t - ramp_end) / tau))
+    return values, ramp_end
+
+
+def write_table(folder, name, columns):
+    names = list(columns)
+    rows = zip(*columns.values())
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path = Path(folder) / name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+#------------------------------------------------------------------------------
+# Edges
+#------------------------------------------------------------------------------
+
+class Edges(unittest.TestCase):
+
+    def test_enable_edge_at_half(self):
+        time = [0, 1e-6, 1.004e-6, 2e-6]
+        self.assertAlmostEqual(measure.enable_edge(time, [0, 0, 1.8, 1.8], 0.9), 1.002e-6, delta=1e-12)
+
+    def test_enable_that_never_rises_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.enable_edge([0, 1, 2], [0, 0, 0], 0.9)
+
+    def test_enable_that_falls_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.enable_edge([0, 1, 2, 3], [0, 1.8, 0, 0], 0.9)
+
+    def test_last_rise_skips_a_glitch(self):
+        time = [0, 1, 2, 3, 4, 5]
+        values = [0, 0.5, 0.1, 0.1, 0.6, 0.6]
+        self.assertAlmostEqual(measure.last_rise(time, values, 0.3, 0), 3.4, places=12)
+
+    def test_level_never_crossed_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.last_rise([0, 1, 2], [0, 0.2, 0.25], 0.3, 0)
+
+    def test_level_given_back_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.last_rise([0, 1, 2], [0, 0.5, 0.2], 0.3, 0)
+
+
+#------------------------------------------------------------------------------
+# Ramp
+#------------------------------------------------------------------------------
+
+class Ramp(unittest.TestCase):
+
+    def test_known_delay_and_slope(self):
+        time = uneven_time(30e-6, 6000)
+        values, _ = wake(time, 1e-6, 2e-6, 0.08e6, 0.6, 0.3e-6)
+        delay, slope = measure.ramp(time, values, 0.6, 1e-6)
+        self.assertAlmostEqual(delay, 2e-6, delta=0.01e-6)
+        self.assertAlmostEqual(slope, 0.08e6, delta=0.0008e6)
+
+    def test_slope_scales_with_final(self):
+        time = uneven_time(30e-6, 6000)
+        values, _ = wake(time, 1e-6, 2e-6, 0.16e6, 0.6, 0.3e-6)
+        _, slope = measure.ramp(time, values, 0.6, 1e-6)
+        self.assertAlmostEqual(slope, 0.16e6, delta=0.0016e6)
+
+    def test_falling_waveform_fails(self):
+        time = uneven_time(30e-6, 3000)
+        values = [0.6 * math.exp(-t / 3e-6) for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp(time, values, 0.6, 0)
+
+    def test_waveform_short_of_ninety_percent_fails(self):
+        time = uneven_time(30e-6, 3000)
+        values = [min(0.5, 0.1e6 * t) for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp(time, values, 0.6, 0)
+
+    def test_line_before_start_fails(self):
+        # A waveform that is already at 40% when EN rises
+        time = uneven_time(30e-6, 3000)
+        values = [0.24 + 0.05e6 * t if t < 7.2e-6 else 0.6 for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.ramp(time, values, 0.6, 0)
+
+
+#------------------------------------------------------------------------------
+# Band entry
+#------------------------------------------------------------------------------
+
+class Band(unittest.TestCase):
+
+    def test_exponential_from_below(self):
+        time = uneven_time(50e-6, 5000)
+        values = [0.6 * (1 - math.exp(-t / 3e-6)) for t in time]
+        entry = measure.band_entry(time, values, 0.6, 0.01, 0)
+        self.assertAlmostEqual(entry, 3e-6 * math.log(100), delta=0.01e-6)
+
+    def test_exponential_from_above(self):
+        time = uneven_time(50e-6, 5000)
+        values = [0.6 * (1 + 0.05 * math.exp(-t / 3e-6)) for t in time]
+        entry = measure.band_entry(time, values, 0.6, 0.01, 0)
+        self.assertAlmostEqual(entry, 3e-6 * math.log(5), delta=0.01e-6)
+
+    def test_overshoot_leaving_band_counts(self):
+        time = [0, 1, 2, 3, 4, 5, 6]
+        values = [0, 0.6, 0.62, 0.6, 0.6, 0.6, 0.6]
+        self.assertAlmostEqual(measure.band_entry(time, values, 0.6, 0.01, 0), 2.7, places=9)
+
+    def test_never_enters_band_fails(self):
+        time = uneven_time(10e-6, 1000)
+        values = [0.6 * (1 - math.exp(-t / 3e-6)) for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.band_entry(time, values, 0.6, 0.01, 0)
+
+    def test_inside_all_along_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.band_entry([0, 1, 2], [0.6, 0.601, 0.6], 0.6, 0.01, 0)
+
+    def test_zero_final_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.band_entry([0, 1, 2], [0, 0.6, 0.6], 0.0, 0.01, 0)
+
+    def test_settle_after_enable_known_answer(self):
+        time = uneven_time(25e-6, 10000)
+        enable = [0.0 if t < 1e-6 else 1.8 for t in time]
+        values, ramp_end = wake(time, 1e-6, 2e-6, 0.1e6, 0.6, 0.5e-6)
+        table = {"time": time, "v(en)": enable, "v(vref)": values}
+        edge, final, settle = measure.settle_after_enable(table, "v(en)", "v(vref)", 0.9, 2e-6, 0.01)
+        knee = 0.1e6 * 0.5e-6
+        expected = ramp_end + 0.5e-6 * math.log(knee / 0.006) - 1e-6
+        self.assertAlmostEqual(final, 0.6, delta=1e-9)
+        self.assertAlmostEqual(settle, expected, delta=0.01e-6)
+
+    def test_settling_inside_final_window_fails(self):
+        time = uneven_time(25e-6, 10000)
+        enable = [0.0 if t < 1e-6 else 1.8 for t in time]
+        values = [0.0 if t < 23.5e-6 else 0.6 for t in time]
+        table = {"time": time, "v(en)": enable, "v(vref)": values}
+        with self.assertRaises(measure.MeasureError):
+            measure.settle_after_enable(table, "v(en)", "v(vref)", 0.9, 2e-6, 0.01)
+
+
+#------------------------------------------------------------------------------
+# Tail fit
+#------------------------------------------------------------------------------
+
+class Tail(unittest.TestCase):
+
+    def test_known_tau_either_sign(self):
+        time = uneven_time(20e-6, 4000)
+        for sign in (1, -1):
+            deviation = [0 if t < 2e-6 else sign * 5e-3 * math.exp(-(t - 2e-6) / 0.8e-6) for t in time]
+            fit = measure.tail_fit(time, deviation, 2e-6)
+            self.assertAlmostEqual(fit.tau, 0.8e-6, delta=0.008e-6)
+            self.assertGreater(fit.r2, 0.999)
+
+    def test_tail_starts_under_a_third(self):
+        # A fast first part, then the slow tail that the fit must report
+        time = uneven_time(30e-6, 6000)
+        deviation = [0.6 * math.exp(-t / 0.1e-6) + 0.4 * math.exp(-t / 2e-6) for t in time]
+        fit = measure.tail_fit(time, deviation, 0)
+        self.assertAlmostEqual(fit.tau, 2e-6, delta=0.1e-6)
+
+    def test_linear_decay_fails(self):
+        time = uneven_time(20e-6, 4000)
+        deviation = [max(5e-3 * (1 - t / 10e-6), -1e-3) for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.tail_fit(time, deviation, 0)
+
+    def test_growing_deviation_fails(self):
+        time = uneven_time(20e-6, 4000)
+        deviation = [5e-3 * math.exp((t - 20e-6) / 2e-6) for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.tail_fit(time, deviation, 0)
+
+    def test_tail_cut_short_fails(self):
+        time = uneven_time(2e-6, 400)
+        deviation = [5e-3 * math.exp(-t / 1e-6) for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.tail_fit(time, deviation, 0)
+
+    def test_no_deviation_fails(self):
+        time = uneven_time(2e-6, 400)
+        with self.assertRaises(measure.MeasureError):
+            measure.tail_fit(time, [0.0 for _ in time], 0)
+
+
+#------------------------------------------------------------------------------
+# Tables, netlist and command
+#------------------------------------------------------------------------------
+
+FLAT = """* extracted
+.subckt teal_anchor VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VREF
+X0 d1 vg VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=1 as=1 ps=1 w=8 l=20
+C0 vg VDD 2.1f
+.ends
+"""
+
+
+class Inputs(unittest.TestCase):
+
+    def test_missing_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(Path(folder) / "wake_1000.txt", ["v(en)", "v(vref)"])
+
+    def test_garbled_table_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "wake_1000.txt"
+            path.write_text("time v(en) v(vref)\n0 0 0\n1e-6 1.8 0.3\n2e-6 1.8 x\n")
+            with self.assertRaises(measure.MeasureError):
+                measure.read_table(path, ["v(en)", "v(vref)"])
+
+    def test_short_run_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = write_table(folder, "step.txt", {"time": [0, 1e-6, 2e-6], "v(vref)": [0.6, 0.6, 0.6]})
+            with self.assertRaises(model.BenchError):
+                model.checked_table(path, ["v(vref)"], 18e-6)
+
+    def test_probe_adds_vg_port(self):
+        text = model.probe_top(FLAT)
+        self.assertIn(".subckt teal_anchor_probe VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VREF vg", text)
+        self.assertIn(".subckt teal_anchor VDD VSS EN TRIM0 TRIM1 TRIM2 TRIM3 VREF\n", text)
+        self.assertEqual(text.count("X0 d1 vg VDD VDD"), 2)
+
+    def test_probe_without_top_or_vg_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.probe_top(FLAT.replace("teal_anchor", "other"))
+        with self.assertRaises(model.BenchError):
+            model.probe_top(FLAT.replace(" vg ", " vh "))
+
+    def test_command_fails_outside_signoff(self):
+        environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+        result = subprocess.run([sys.executable, str(ROOT / "benches" / "model.py")],
+                                env=environment, capture_output=True, text=True)
+        self.assertNotEqual(result.returncode, 0)
+        self.assertNotIn(" = ", result.stdout)
+
+
+#------------------------------------------------------------------------------
+# Model in Icarus
+#------------------------------------------------------------------------------
+
+class ModelRun(unittest.TestCase):
+
+    PARAMETERS = {"DELAY_NS": 1000.0, "SLEW_V_PER_US": 0.1, "TAU_NS": 1000.0,
+                  "VREF_NOMINAL": 0.6, "PSR_DC_DB": -60.0, "VDD_VOLTS": 1.8}
+
+    def settle(self, parameters, code):
+        with tempfile.TemporaryDirectory() as folder:
+            table = model.model_run(Path(folder), parameters, code)
+        return measure.settle_after_enable(table, "v(en)", "v(vref)", 0.5, 2e-6, 0.01)
+
+    def test_settling_follows_equations(self):
+        # Ramp from 0 to 500 mV at 0.1 V/us, then 100 mV to 6 mV with tau
+        _, final, settle = self.settle(self.PARAMETERS, 0b1000)
+        self.assertAlmostEqual(final, 0.6, delta=1e-6)
+        expected = 1e-6 + 5e-6 + 1e-6 * math.log(100 / 6)
+        self.assertAlmostEqual(settle, expected, delta=0.03e-6)
+
+    def test_delay_and_tau_move_settling(self):
+        slower = dict(self.PARAMETERS, DELAY_NS=3000.0)
+        _, _, settle = self.settle(slower, 0b1000)
+        self.assertAlmostEqual(settle, 3e-6 + 5e-6 + 1e-6 * math.log(100 / 6), delta=0.03e-6)
+
+    def test_ramp_scales_with_code(self):
+        # Code 0000 scales the final value and the slew alike, so the ramp
+        # takes as long as at code 1000
+        _, final, settle = self.settle(self.PARAMETERS, 0b0000)
+        scale = 1 - 8 * model.TRIM_STEP
+        self.assertAlmostEqual(final, 0.6 * scale, delta=1e-6)
+        knee = 0.1 * scale
+        expected = 1e-6 + (0.6 * scale - knee) / (0.1e6 * scale) + 1e-6 * math.log(knee / (0.006 * scale))
+        self.assertAlmostEqual(settle, expected, delta=0.03e-6)
+
+
+if __name__ == "__main__":
+    unittest.main()
