@@ -97,7 +97,7 @@ def startup_deck(header, netlist, code, table):
 .include {header}
 .include {netlist}
 
-* Supply, and EN after a power-down as long as the operating point's
+* Supply, and EN low from the power-down operating point until it rises
 vsupply  vdd        0     dc {{vdd}}
 ven      en_drive   0     pwl(0 0 {EN_AT:g} 0 {EN_AT + 5e-9:g} {{vdd}})
 ren      en_drive   en    1k
