@@ -60,6 +60,11 @@ flow:
 sequencer: rtl
 	$(SIM) sequencer --corner tt
 
+# Model against the extracted macro at typical: delay, slew, tau and the
+# settling times of both
+model: layout
+	$(SIM) model --corner tt --out $(BUILD)/model -j 1
+
 # Saturation margin of every device at the three corners, at ss_cold with
 # 1.57 V and ff_hot with 1.62 V, and at the crossing corners of
 # benches/recorded.toml. The summary fails if any judged device keeps under
