@@ -24,7 +24,7 @@ PROBE_NET = "vg"
 
 # Timing of every transient, in seconds
 EN_AT = 1e-6
-RUN_AFTER_EN = 24e-6
+RUN_AFTER_EN = 48e-6
 FINAL_WINDOW = 2e-6
 BAND = 0.01
 
