@@ -78,6 +78,15 @@ proc pin {name layer x y index} {
     label $name c $layer
     port make $index
     set ::pinxy($::current,$name) [list $x $y]
+
+    # Direction and use, which the macro's LEF carries
+    switch -glob $name {
+        VDD     {port use power;  port class inout}
+        VSS     {port use ground; port class inout}
+        VREF    {port use signal; port class output}
+        EN      -
+        TRIM*   {port use signal; port class input}
+    }
 }
 
 proc cell {name} {
@@ -2479,6 +2488,11 @@ if {[catch {
     startup
     teal_anchor
     writeall force {*}$written
+
+    # Abstract of the macro for the chip's router, every layer hidden but
+    # the pins
+    load teal_anchor
+    lef write teal_anchor -hide
 } message]} {
     puts stderr "teal_anchor.tcl: $message"
     puts stderr $::errorInfo
