@@ -15,7 +15,7 @@ RECORDED  := benches/recorded.toml
 comma     := ,
 CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_lowrc_cold,ff_highrc_hot
 
-.PHONY: all rtl layout test signoff check wake model sequencer flow headroom trim200 crossings wake-mismatch clean
+.PHONY: all rtl layout test signoff check wake model sequencer flow plots headroom trim200 crossings wake-mismatch clean
 
 all: rtl
 
@@ -97,6 +97,24 @@ layout:
 	mkdir -p $(LAYOUT)
 	rm -f $(LAYOUT)/*.mag
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/teal_anchor.tcl < /dev/null
+
+#------------------------------------------------------------------------------
+# Datasheet plots
+#------------------------------------------------------------------------------
+
+# Curves from the last sign-off run of the models configuration, and the
+# drawn macro from the analog configuration's extraction. matplotlib is not
+# on the machine, so it goes into a virtual environment of the build.
+PLOT_ENV := $(BUILD)/plot_env
+RUN      ?= $(BUILD)/signoff/teal_anchor
+
+plots: layout
+	$(PYTHON) -m venv --system-site-packages $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install --quiet matplotlib
+	$(PLOT_ENV)/bin/python scripts/plots.py $(RUN) --out doc
+	signoff extract signoff/teal_anchor_layout.toml teal_anchor --to $(BUILD)/plot_gds
+	klayout -zz -r scripts/layout_png.py -rd gds=$(BUILD)/plot_gds/teal_anchor.gds \
+	  -rd cell=teal_anchor -rd png=doc/teal_anchor_layout.png
 
 #------------------------------------------------------------------------------
 # Recorded runs, too long for the sign-off run

@@ -43,6 +43,9 @@ print vx_op_mv vref_op_mv
 
 ac dec 20 1 1meg
 let psr_db = db(v(vref))
+set wr_singlescale
+set wr_vecnames
+wrdata psr.txt psr_db
 meas ac psr_1 find psr_db at=1
 meas ac psr_10k find psr_db at=10e3
 let psr_dc_db    = psr_1

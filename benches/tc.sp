@@ -39,6 +39,9 @@ dc temp -40 85 5
 
 let vref_v    = v(vref)
 let vx_v      = v(xdut.vx)
+set wr_singlescale
+set wr_vecnames
+wrdata tc.txt vref_v
 meas dc vref_max    max vref_v
 meas dc vref_min    min vref_v
 meas dc vref_mean   avg vref_v

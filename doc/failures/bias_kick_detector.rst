@@ -41,3 +41,15 @@ kick of before had discharged VCP by the way. A second weak device
 RP brings it back to its level within about 2 µs. The power_on bench then
 peaked at 613 mV and the wake bench at 611 mV at ss_cold, with every wake
 and power-on row met at the three corners (extracted macro).
+
+With the shorter kick, the wake bench at ss_cold settles in 21.7 µs on the
+extracted macro (12.6 µs before), over the plan's 20 µs. VC starts at VDD
+after a power-down and reaches its level through RC, loaded by the core
+cascodes' gates, with a time constant of several µs. Until then the
+generator runs 10 to 15% low, VCP sits high, the amplifier's PMOS mirror
+is short of VDS, and VREF overshoots by about 8 mV and relaxes with the
+bias. A third weak device that pulled VC down during the kick settled
+every corner within 4 to 10 µs (wake bench, schematic), but VC then
+started far below its level, the core ran above its final current, and
+the extracted macro peaked at 789 mV at ss_cold. It was not kept. The
+21.7 µs stands, and SETTLE_CYCLES covers it.
