@@ -15,7 +15,7 @@ RECORDED  := benches/recorded.toml
 comma     := ,
 CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_lowrc_cold,ff_highrc_hot
 
-.PHONY: all rtl layout test signoff check wake model sequencer flow plots headroom trim200 crossings wake-mismatch clean
+.PHONY: all rtl layout test signoff check wake model sequencer flow plots noise headroom trim200 crossings wake-mismatch clean
 
 all: rtl
 
@@ -64,6 +64,11 @@ sequencer: rtl
 # settling times of both
 model: layout
 	$(SIM) model --corner tt --out $(BUILD)/model -j 1
+
+# Output noise of the extracted macro from .noise, an estimate for the
+# datasheet
+noise: layout
+	$(SIM) noise --corner tt,ss_cold,ff_hot --out $(BUILD)/noise -j 3
 
 # Saturation margin of every device at the three corners, at ss_cold with
 # 1.57 V and ff_hot with 1.62 V, and at the crossing corners of
