@@ -41,13 +41,18 @@ STEP_RUN = 16e-6
 PRE_STEP_WINDOW = 1e-6
 VREF_WORKING = (0.5, 0.7)
 
+# The bias's slow tail in the parameter run is fitted from ten of the
+# loop's time constants after the ramp's 90% crossing, where the loop's own
+# approach has died away.
+BIAS_FIT_AFTER_TAUS = 10
+
 # Model's own defaults that the comparison keeps
 TRIM_STEP = 0.0063
 PSR_DC_DB = -60.0
 SAMPLE_NS = 1.0
 
 FIGURES = ("settle_error_pct", "delay_ns", "slew_v_per_us", "tau_ns",
-           "t_settle_transistor_us", "t_settle_model_us")
+           "bias_error_pct", "t_settle_transistor_us", "t_settle_model_us")
 
 
 class BenchError(RuntimeError):
@@ -189,10 +194,26 @@ def wake_up(folder, header, netlist, code):
 
 
 def ramp_parameters(table, vdd):
-    """Delay and slope of the start-up ramp, and the run's final value."""
+    """EN's edge, delay and slope of the start-up ramp, and the run's final value."""
     edge, final, _ = measure.settle_after_enable(table, "v(en)", "v(vref)", vdd / 2, FINAL_WINDOW, BAND)
     delay, slope = measure.ramp(table["time"], table["v(vref)"], final, edge)
-    return delay, slope, final
+    return edge, delay, slope, final
+
+
+def bias_parameters(table, edge, delay, slope, final, tau, release):
+    """BIAS_ERROR and BIAS_TAU_NS from the slow tail of a wake-up.
+
+    The tail is fitted from BIAS_FIT_AFTER_TAUS loop time constants after
+    the ramp's 90% crossing, and its relative amplitude is carried back
+    along the fitted exponential to the model's release, release seconds
+    after EN. A tail under the floor of slow_tail is a measured zero.
+    """
+    crossing = edge + delay + measure.RAMP_HIGH * final / slope
+    tail = measure.slow_tail(table["time"], table["v(vref)"], crossing + BIAS_FIT_AFTER_TAUS * tau, final)
+    if not tail.found:
+        return 0.0, None, tail
+    error = tail.amplitude * math.exp((tail.start - edge - release) / tail.tau)
+    return error, tail.tau, tail
 
 
 def step_response(folder, header, netlist):
@@ -283,7 +304,7 @@ def model_run(folder, parameters, code):
 
 def measure_all(folder, header, netlist, vdd):
     parameter_run = wake_up(folder, header, netlist, PARAMETER_CODE)
-    delay, slope, final_parameter = ramp_parameters(parameter_run, vdd)
+    edge, delay, slope, final_parameter = ramp_parameters(parameter_run, vdd)
 
     probe = folder / "model_cells.spice"
     probe.write_text(probe_top(cells_with_top(Path(netlist).read_text())))
@@ -293,15 +314,29 @@ def measure_all(folder, header, netlist, vdd):
     # with the code. Its slew is the one at the nominal code.
     slew = slope * vref_compared / final_parameter
     nominal = vref_compared - 10 ** (PSR_DC_DB / 20) * (vdd - 1.8)
+
+    # Release as the model places it, where its ramp hands over to TAU_NS.
+    # It holds at every code, since the slew scales with the final value.
+    release = delay + (vref_compared - slew * fit.tau) / slew
+    bias_error, bias_tau, tail = bias_parameters(
+        parameter_run, edge, delay, slope, final_parameter, fit.tau, release)
+    if not tail.found:
+        print(f"model: the code {PARAMETER_CODE:04b} wake-up stays within "
+              f"{100 * measure.SLOW_FLOOR:g}% of its final value from {1e6 * (tail.start - edge):.2f} us "
+              f"after EN, so BIAS_ERROR is 0", file=sys.stderr)
+
     parameters = {
         "DELAY_NS": 1e9 * delay,
         "SLEW_V_PER_US": 1e-6 * slew,
         "TAU_NS": 1e9 * fit.tau,
+        "BIAS_ERROR": bias_error,
         "VREF_NOMINAL": nominal,
         "TRIM_STEP": TRIM_STEP,
         "PSR_DC_DB": PSR_DC_DB,
         "VDD_VOLTS": vdd,
     }
+    if bias_tau is not None:
+        parameters["BIAS_TAU_NS"] = 1e9 * bias_tau
 
     compared_run = wake_up(folder, header, netlist, COMPARED_CODE)
     _, final_transistor, settle_transistor = measure.settle_after_enable(
@@ -311,18 +346,28 @@ def measure_all(folder, header, netlist, vdd):
     _, final_model, settle_model = measure.settle_after_enable(
         model_table, "v(en)", "v(vref)", 0.5, FINAL_WINDOW, BAND)
 
-    return {
+    figures = {
         "settle_error_pct": 100 * abs(settle_model - settle_transistor) / settle_transistor,
         "delay_ns": 1e9 * delay,
         "slew_v_per_us": 1e-6 * slew,
         "tau_ns": 1e9 * fit.tau,
+        "bias_error_pct": 100 * bias_error,
         "t_settle_transistor_us": 1e6 * settle_transistor,
         "t_settle_model_us": 1e6 * settle_model,
         "tau_fit_r2": fit.r2,
+        "bias_fit_start_us": 1e6 * (tail.start - edge),
+        "bias_tail_pct": 100 * tail.amplitude,
+        "release_us": 1e6 * release,
         "vref_final_transistor_mv": 1e3 * final_transistor,
         "vref_final_model_mv": 1e3 * final_model,
         "vref_code0000_mv": 1e3 * final_parameter,
     }
+
+    # No time constant or fit quality where the tail is a measured zero
+    if tail.found:
+        figures["bias_tau_ns"] = 1e9 * bias_tau
+        figures["bias_fit_r2"] = tail.r2
+    return figures
 
 
 def main():

@@ -18,8 +18,22 @@ TAIL_STOP = 1 / 30
 TAIL_POINTS = 10
 TAIL_MIN_R2 = 0.99
 
+# Slow tail of a wake-up. The search for its time constant runs from a
+# hundredth of the window to twice its length, and the window must hold at
+# least three time constants so that the fitted final value is the tail's.
+SLOW_POINTS = 20
+SLOW_TAU_RANGE = (0.01, 2.0)
+SLOW_TAU_GRID = 400
+SLOW_MIN_SPAN = 3.0
+SLOW_MIN_R2 = 0.99
+
+# A tail that stays under a twentieth of the 1% band over the whole window
+# is measured as no tail. It cannot move the band entry, and a fit to it
+# would rest on the simulator's own error.
+SLOW_FLOOR = 0.0005
+
 __all__ = ["MeasureError", "read_table", "mean", "enable_edge", "last_rise", "ramp",
-           "band_entry", "settle_after_enable", "tail_fit", "TailFit"]
+           "band_entry", "settle_after_enable", "tail_fit", "TailFit", "slow_tail", "SlowTail"]
 
 
 #------------------------------------------------------------------------------
@@ -173,3 +187,114 @@ def tail_fit(time, deviation, start):
     if r2 < TAIL_MIN_R2:
         raise MeasureError(f"the tail is not exponential (r2 = {r2:.4f})")
     return TailFit(-1 / slope, r2, count, tail[0][0], tail[-1][0])
+
+
+#------------------------------------------------------------------------------
+# Slow tail of a wake-up
+#------------------------------------------------------------------------------
+
+class SlowTail:
+
+    def __init__(self, tau, amplitude, final, r2, points, start, stop):
+        self.tau = tau
+        self.amplitude = amplitude
+        self.final = final
+        self.r2 = r2
+        self.points = points
+        self.start = start
+        self.stop = stop
+
+    @property
+    def found(self):
+        return self.amplitude != 0.0
+
+
+def _offset_and_amplitude(samples, tau):
+    """Weighted least squares of c + a*exp(-(t - start)/tau), and its residual."""
+    start = samples[0][0]
+    s_w = s_e = s_ee = s_v = s_ev = 0.0
+    for t, v, w in samples:
+        e = math.exp(-(t - start) / tau)
+        s_w += w
+        s_e += w * e
+        s_ee += w * e * e
+        s_v += w * v
+        s_ev += w * e * v
+    det = s_w * s_ee - s_e * s_e
+    if det <= 0:
+        return None
+    amplitude = (s_w * s_ev - s_e * s_v) / det
+    final = (s_v - amplitude * s_e) / s_w
+    residual = sum(w * (v - final - amplitude * math.exp(-(t - start) / tau)) ** 2 for t, v, w in samples)
+    return final, amplitude, residual
+
+
+def slow_tail(time, values, start, final):
+    """Time constant and relative amplitude of the slow tail from start to the end of the run.
+
+    The waveform is fitted as c + a*exp(-(t - start)/tau) by least squares,
+    each sample weighted by its share of the time, with tau searched on a
+    logarithmic grid and refined by golden section. The amplitude is a/c at
+    start. A tail that stays within SLOW_FLOOR of final over the window is
+    returned with zero amplitude. A window with too few points, a tau at
+    either end of the search, a window shorter than SLOW_MIN_SPAN time
+    constants or a fit with r2 under SLOW_MIN_R2 fails.
+    """
+    if len(time) != len(values):
+        raise MeasureError("time and values differ in length")
+    if final == 0:
+        raise MeasureError("final value is zero")
+    indices = [index for index, t in enumerate(time) if t >= start]
+    if len(indices) < SLOW_POINTS:
+        raise MeasureError(f"the tail holds {len(indices)} points, fewer than {SLOW_POINTS}")
+    first, last = indices[0], indices[-1]
+    span = time[last] - time[first]
+
+    # Each sample stands for half of the intervals either side of it
+    samples = []
+    for index in indices:
+        before = time[index] - time[index - 1] if index > first else 0.0
+        after = time[index + 1] - time[index] if index < last else 0.0
+        samples.append((time[index], values[index], (before + after) / 2))
+
+    # Below the floor over the whole window this is a measured zero, not a fit
+    largest = max(abs(v - final) for _, v, _ in samples)
+    if largest < SLOW_FLOOR * abs(final):
+        return SlowTail(0.0, 0.0, final, 0.0, len(samples), time[first], time[last])
+
+    low, high = SLOW_TAU_RANGE[0] * span, SLOW_TAU_RANGE[1] * span
+    grid = [low * (high / low) ** (step / (SLOW_TAU_GRID - 1)) for step in range(SLOW_TAU_GRID)]
+    fits = [_offset_and_amplitude(samples, tau) for tau in grid]
+    scored = [(fit[2], step) for step, fit in enumerate(fits) if fit is not None]
+    if not scored:
+        raise MeasureError("the tail cannot be fitted")
+    best = min(scored)[1]
+    if best in (0, SLOW_TAU_GRID - 1):
+        raise MeasureError(f"no decaying tail: the fit runs to the end of its search at {grid[best]:.3g} s")
+
+    # Golden section on ln(tau) between the grid's neighbours
+    left, right = math.log(grid[best - 1]), math.log(grid[best + 1])
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        inner_left = right - ratio * (right - left)
+        inner_right = left + ratio * (right - left)
+        if _offset_and_amplitude(samples, math.exp(inner_left))[2] < \
+                _offset_and_amplitude(samples, math.exp(inner_right))[2]:
+            right = inner_right
+        else:
+            left = inner_left
+    tau = math.exp((left + right) / 2)
+    fitted_final, amplitude, residual = _offset_and_amplitude(samples, tau)
+
+    weight = sum(w for _, _, w in samples)
+    mean_value = sum(w * v for _, v, w in samples) / weight
+    total = sum(w * (v - mean_value) ** 2 for _, v, w in samples)
+    r2 = 1 - residual / total
+    if r2 < SLOW_MIN_R2:
+        raise MeasureError(f"the tail is not exponential (r2 = {r2:.4f})")
+    if span < SLOW_MIN_SPAN * tau:
+        raise MeasureError(f"the run ends {span / tau:.2f} time constants into the tail, "
+                           f"fewer than {SLOW_MIN_SPAN:g}")
+    if fitted_final == 0:
+        raise MeasureError("the tail's final value is zero")
+    return SlowTail(tau, amplitude / fitted_final, fitted_final, r2, len(samples), time[first], time[last])

@@ -11,6 +11,10 @@ module teal_anchor_model #(
   parameter real SLEW_V_PER_US = 0.3,
   parameter real TAU_NS        = 2500.0,
 
+  // Slow settling of the bias, relative to the final value at release
+  parameter real BIAS_ERROR    = 0.0,
+  parameter real BIAS_TAU_NS   = 5000.0,
+
   // Final value
   parameter real VREF_NOMINAL  = 0.600,
   parameter real TRIM_STEP     = 0.0063,
@@ -55,13 +59,20 @@ module teal_anchor_model #(
   // equals the slew limit, and then settles with TAU. The ramp is the
   // mirror current's rise across R3, so SLEW_V_PER_US holds at code 1000
   // and scales with R3. A dead supply or EN low lets VREF decay through R3.
+  //
+  // The bias's offset enters the loop at release, where the ramp hands over
+  // to TAU, so it rises with TAU and decays with BIAS_TAU_NS:
+  //   VREF = path + VREF_final * BIAS_ERROR * (exp(-t'/BIAS_TAU) - exp(-t'/TAU)),
+  //   t' = t - t_release
   logic running;
   real  since_ns;
+  real  path;
 
   assign running = vdd && en;
 
   initial begin
     vref     = 0.0;
+    path     = 0.0;
     since_ns = 0.0;
   end
 
@@ -71,20 +82,31 @@ module teal_anchor_model #(
     real slew_v_per_ns;
     real knee;
     real vref_final;
+    real release_ns;
+    real after_ns;
 
     slew_v_per_ns = SLEW_V_PER_US / 1000.0 * trim_scale(trim);
     knee          = slew_v_per_ns * TAU_NS;
     vref_final    = final_value(trim);
+    release_ns    = DELAY_NS + (vref_final - knee) / slew_v_per_ns;
 
     if (!running) begin
-      vref = vref * $exp(-STEP_NS / TAU_OFF_NS);
+      path = vref * $exp(-STEP_NS / TAU_OFF_NS);
+      vref = path;
     end else begin
       since_ns = since_ns + STEP_NS;
       if (since_ns > DELAY_NS) begin
-        if (vref_final - vref > knee)
-          vref = vref + slew_v_per_ns * STEP_NS;
+        if (vref_final - path > knee)
+          path = path + slew_v_per_ns * STEP_NS;
         else
-          vref = vref_final - (vref_final - vref) * $exp(-STEP_NS / TAU_NS);
+          path = vref_final - (vref_final - path) * $exp(-STEP_NS / TAU_NS);
+      end
+
+      vref = path;
+      if (since_ns > release_ns) begin
+        after_ns = since_ns - release_ns;
+        vref = path + vref_final * BIAS_ERROR
+                      * ($exp(-after_ns / BIAS_TAU_NS) - $exp(-after_ns / TAU_NS));
       end
     end
   end

@@ -229,6 +229,121 @@ class Tail(unittest.TestCase):
 
 
 #------------------------------------------------------------------------------
+# Slow tail of a wake-up
+#------------------------------------------------------------------------------
+
+def slow_wave(time, final, amplitude, tau, start):
+    # The loop's fast approach, dead by start, under the slow tail
+    return [final * (1 + amplitude * math.exp(-(t - start) / tau)) - 0.05 * math.exp(-t / 0.3e-6)
+            for t in time]
+
+
+class SlowTail(unittest.TestCase):
+
+    def test_known_tau_and_amplitude_either_sign(self):
+        time = uneven_time(49e-6, 1000)
+        for amplitude in (0.015, -0.015):
+            values = slow_wave(time, 0.6, amplitude, 5e-6, 20e-6)
+            tail = measure.slow_tail(time, values, 20e-6, values[-1])
+            self.assertTrue(tail.found)
+            self.assertAlmostEqual(tail.tau, 5e-6, delta=0.02e-6)
+            self.assertAlmostEqual(tail.amplitude, amplitude, delta=0.01 * abs(amplitude))
+            self.assertAlmostEqual(tail.final, 0.6, delta=1e-6)
+            self.assertGreater(tail.r2, 0.9999)
+
+    def test_doubled_tau_and_amplitude_are_seen(self):
+        time = uneven_time(49e-6, 1000)
+        base = measure.slow_tail(time, slow_wave(time, 0.6, 0.01, 3e-6, 20e-6), 20e-6, 0.6)
+        longer = measure.slow_tail(time, slow_wave(time, 0.6, 0.01, 6e-6, 20e-6), 20e-6, 0.6)
+        larger = measure.slow_tail(time, slow_wave(time, 0.6, 0.02, 3e-6, 20e-6), 20e-6, 0.6)
+        self.assertAlmostEqual(longer.tau / base.tau, 2.0, delta=0.02)
+        self.assertAlmostEqual(longer.amplitude / base.amplitude, 1.0, delta=0.01)
+        self.assertAlmostEqual(larger.amplitude / base.amplitude, 2.0, delta=0.02)
+        self.assertAlmostEqual(larger.tau / base.tau, 1.0, delta=0.01)
+
+    def test_tail_amplitude_is_taken_at_the_start(self):
+        # The same tail fitted 5 us later is e times smaller
+        time = uneven_time(49e-6, 1000)
+        values = slow_wave(time, 0.6, 0.02, 5e-6, 15e-6)
+        early = measure.slow_tail(time, values, 15e-6, 0.6)
+        late = measure.slow_tail(time, values, 20e-6, 0.6)
+        self.assertAlmostEqual(early.amplitude / late.amplitude, math.e, delta=0.02)
+
+    def test_no_tail_is_a_measured_zero(self):
+        time = uneven_time(49e-6, 1000)
+        for values in ([0.6 for _ in time], slow_wave(time, 0.6, 0.0002, 5e-6, 20e-6)):
+            tail = measure.slow_tail(time, values, 20e-6, values[-1])
+            self.assertFalse(tail.found)
+            self.assertEqual(tail.amplitude, 0.0)
+
+    def test_tail_over_the_floor_is_fitted(self):
+        time = uneven_time(49e-6, 1000)
+        tail = measure.slow_tail(time, slow_wave(time, 0.6, 0.001, 5e-6, 20e-6), 20e-6, 0.6)
+        self.assertTrue(tail.found)
+        self.assertAlmostEqual(tail.amplitude, 0.001, delta=0.00002)
+
+    def test_too_few_points_fail(self):
+        time = uneven_time(49e-6, 1000)
+        values = slow_wave(time, 0.6, 0.015, 5e-6, 20e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.slow_tail(time, values, 48.5e-6, 0.6)
+
+    def test_run_too_short_for_the_tail_fails(self):
+        # A 15 us tail seen for 29 us leaves its final value open
+        time = uneven_time(49e-6, 1000)
+        values = slow_wave(time, 0.6, 0.015, 15e-6, 20e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.slow_tail(time, values, 20e-6, values[-1])
+
+    def test_non_exponential_tails_fail(self):
+        time = uneven_time(49e-6, 1000)
+        linear = [0.6 + 0.01 * max(0.0, 1 - (t - 20e-6) / 20e-6) for t in time]
+        ringing = [0.6 + 0.01 * math.exp(-(t - 20e-6) / 10e-6) * math.cos(2 * math.pi * t / 6e-6) for t in time]
+        growing = [0.6 + 0.01 * math.exp((t - 49e-6) / 5e-6) for t in time]
+        for values in (linear, ringing, growing):
+            with self.assertRaises(measure.MeasureError):
+                measure.slow_tail(time, values, 20e-6, values[-1])
+
+    def test_garbled_input_fails(self):
+        time = uneven_time(49e-6, 1000)
+        values = slow_wave(time, 0.6, 0.015, 5e-6, 20e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.slow_tail(time, values[:-1], 20e-6, 0.6)
+        with self.assertRaises(measure.MeasureError):
+            measure.slow_tail(time, values, 20e-6, 0.0)
+
+
+class BiasParameters(unittest.TestCase):
+
+    def wake_with_bias(self, error, bias_tau):
+        # The model's own equations, at 0.6 V, DELAY 2 us, SLEW 0.08 V/us, TAU 0.5 us
+        time = uneven_time(49e-6, 2000)
+        values, ramp_end = wake(time, 1e-6, 2e-6, 0.08e6, 0.6, 0.5e-6)
+        for index, t in enumerate(time):
+            if t > ramp_end:
+                after = t - ramp_end
+                values[index] += 0.6 * error * (math.exp(-after / bias_tau) - math.exp(-after / 0.5e-6))
+        return {"time": time, "v(en)": [0.0 if t < 1e-6 else 1.8 for t in time], "v(vref)": values}, ramp_end
+
+    def test_error_carried_back_to_release(self):
+        for error in (0.05, -0.03):
+            table, ramp_end = self.wake_with_bias(error, 4.5e-6)
+            release = ramp_end - 1e-6
+            found, tau, tail = model.bias_parameters(table, 1e-6, 2e-6, 0.08e6, 0.6, 0.5e-6, release)
+            self.assertAlmostEqual(tau, 4.5e-6, delta=0.05e-6)
+            self.assertAlmostEqual(found, error, delta=0.02 * abs(error))
+            # Ten TAU after the 90% crossing, at the next sample
+            self.assertAlmostEqual(tail.start, 1e-6 + 2e-6 + 0.9 * 0.6 / 0.08e6 + 5e-6 + 0.015e-6, delta=0.02e-6)
+
+    def test_no_bias_gives_zero(self):
+        table, ramp_end = self.wake_with_bias(0.0, 4.5e-6)
+        found, tau, tail = model.bias_parameters(table, 1e-6, 2e-6, 0.08e6, 0.6, 0.5e-6, ramp_end - 1e-6)
+        self.assertEqual(found, 0.0)
+        self.assertIsNone(tau)
+        self.assertFalse(tail.found)
+
+
+#------------------------------------------------------------------------------
 # Tables, netlist and command
 #------------------------------------------------------------------------------
 
@@ -316,6 +431,32 @@ class ModelRun(unittest.TestCase):
         expected = 1e-6 + (0.6 * scale - knee) / (0.1e6 * scale) + 1e-6 * math.log(knee / (0.006 * scale))
         self.assertAlmostEqual(settle, expected, delta=0.03e-6)
 
+
+    def test_bias_term_follows_equations(self):
+        # Release at 1 + 5 us, where the path is 100 mV short and settles
+        # with 1 us, and the bias term is 0.6 V * error * (e^-x/4us - e^-x/1us)
+        for error in (0.03, -0.03):
+            parameters = dict(self.PARAMETERS, BIAS_ERROR=error, BIAS_TAU_NS=4000.0)
+            _, final, settle = self.settle(parameters, 0b1000)
+            self.assertAlmostEqual(final, 0.6, delta=2e-6)
+
+            def deviation(x):
+                return -0.1 * math.exp(-x / 1e-6) + 0.6 * error * (math.exp(-x / 4e-6) - math.exp(-x / 1e-6))
+
+            # Last instant outside the 1% band, by bisection from a point inside
+            low, high = 0.0, 40e-6
+            for _ in range(80):
+                middle = (low + high) / 2
+                inside_after = all(abs(deviation(middle + step * 1e-8)) <= 0.006 for step in range(0, 2000, 50))
+                low, high = (low, middle) if inside_after else (middle, high)
+            self.assertAlmostEqual(settle, 6e-6 + high, delta=0.03e-6)
+
+    def test_bias_term_moves_settling_by_its_tau(self):
+        slow = dict(self.PARAMETERS, BIAS_ERROR=0.05, BIAS_TAU_NS=8000.0)
+        fast = dict(self.PARAMETERS, BIAS_ERROR=0.05, BIAS_TAU_NS=4000.0)
+        _, _, settle_slow = self.settle(slow, 0b1000)
+        _, _, settle_fast = self.settle(fast, 0b1000)
+        self.assertGreater(settle_slow - settle_fast, 4e-6)
 
 if __name__ == "__main__":
     unittest.main()
