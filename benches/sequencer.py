@@ -16,12 +16,17 @@ BENCHES = ROOT / "benches"
 MODEL = ROOT / "model" / "teal_anchor_model.sv"
 RTL = ROOT / "rtl" / "wake_sequencer.sv"
 
-# Model parameters by corner. These are estimates until the model bench's
-# sign-off run gives them.
+# Model parameters by corner, from the model bench on the extracted macro
+# (signoff sim signoff/teal_anchor.toml model --corner CORNER -j 1, one run
+# a corner, at commit ae36111). The ff_hot tail is a measured zero, so its
+# BIAS_TAU_NS is the model's default and has no effect.
 CORNERS = {
-    "tt":      {"DELAY_NS": 1500.0, "SLEW_V_PER_US": 0.25, "TAU_NS": 2500.0},
-    "ss_cold": {"DELAY_NS": 2500.0, "SLEW_V_PER_US": 0.15, "TAU_NS": 4000.0},
-    "ff_hot":  {"DELAY_NS": 1200.0, "SLEW_V_PER_US": 0.35, "TAU_NS": 2500.0},
+    "tt":      {"DELAY_NS": 2152.4, "SLEW_V_PER_US": 0.072737, "TAU_NS": 841.35,
+                "BIAS_ERROR": 0.0046469, "BIAS_TAU_NS": 6476.4},
+    "ss_cold": {"DELAY_NS": 4059.5, "SLEW_V_PER_US": 0.054871, "TAU_NS": 668.92,
+                "BIAS_ERROR": 0.052273, "BIAS_TAU_NS": 4505.9},
+    "ff_hot":  {"DELAY_NS": 1324.5, "SLEW_V_PER_US": 0.068261, "TAU_NS": 1020.2,
+                "BIAS_ERROR": 0.0, "BIAS_TAU_NS": 5000.0},
 }
 
 # Testbenches and the counts that each prints last
@@ -31,7 +36,8 @@ TESTBENCHES = {
 }
 
 NUMBER = r"(-?\d+(?:\.\d*)?)"
-CORNER_LINE = re.compile(rf"^model corner: DELAY_NS {NUMBER}, SLEW_V_PER_US {NUMBER}, TAU_NS {NUMBER}\b")
+PARAMETERS = ("DELAY_NS", "SLEW_V_PER_US", "TAU_NS", "BIAS_ERROR", "BIAS_TAU_NS")
+CORNER_LINE = re.compile(r"^model corner: " + ", ".join(f"{name} {NUMBER}" for name in PARAMETERS) + r"\b")
 
 
 class BenchError(Exception):
@@ -71,7 +77,7 @@ def check_corner(text, parameters):
         match = CORNER_LINE.match(line)
         if match:
             echoed = [float(value) for value in match.groups()]
-            wanted = [parameters[name] for name in ("DELAY_NS", "SLEW_V_PER_US", "TAU_NS")]
+            wanted = [parameters[name] for name in PARAMETERS]
             for got, want in zip(echoed, wanted):
                 if abs(got - want) > 1e-6 * max(1.0, abs(want)):
                     raise BenchError(f"the model ran with {line.strip()!r}, not {wanted}")

@@ -10,6 +10,8 @@ module sequencer_reset_tb #(
   parameter real DELAY_NS      = -1.0,
   parameter real SLEW_V_PER_US = -1.0,
   parameter real TAU_NS        = -1.0,
+  parameter real BIAS_ERROR    = 0.0,
+  parameter real BIAS_TAU_NS   = -1.0,
 
   parameter int  SEEDS         = 16,
   parameter int  FIRST_SEED    = 1
@@ -62,7 +64,9 @@ module sequencer_reset_tb #(
     teal_anchor_model #(
       .DELAY_NS     (DELAY_NS),
       .SLEW_V_PER_US(SLEW_V_PER_US),
-      .TAU_NS       (TAU_NS)
+      .TAU_NS       (TAU_NS),
+      .BIAS_ERROR   (BIAS_ERROR),
+      .BIAS_TAU_NS  (BIAS_TAU_NS)
     ) model (
       .vdd  (vdd),
       .en   (en),
@@ -125,8 +129,8 @@ module sequencer_reset_tb #(
       end
     end
 
-    $display("model corner: DELAY_NS %0.6f, SLEW_V_PER_US %0.6f, TAU_NS %0.6f",
-             DELAY_NS, SLEW_V_PER_US, TAU_NS);
+    $display("model corner: DELAY_NS %0.6f, SLEW_V_PER_US %0.6f, TAU_NS %0.6f, BIAS_ERROR %0.6f, BIAS_TAU_NS %0.6f",
+             DELAY_NS, SLEW_V_PER_US, TAU_NS, BIAS_ERROR, BIAS_TAU_NS);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_total);
     $finish;

@@ -10,6 +10,8 @@ module sequencer_tb #(
   parameter real DELAY_NS      = -1.0,
   parameter real SLEW_V_PER_US = -1.0,
   parameter real TAU_NS        = -1.0,
+  parameter real BIAS_ERROR    = 0.0,
+  parameter real BIAS_TAU_NS   = -1.0,
 
   parameter int  SEED          = 1
 );
@@ -40,7 +42,9 @@ module sequencer_tb #(
   teal_anchor_model #(
     .DELAY_NS     (DELAY_NS),
     .SLEW_V_PER_US(SLEW_V_PER_US),
-    .TAU_NS       (TAU_NS)
+    .TAU_NS       (TAU_NS),
+    .BIAS_ERROR   (BIAS_ERROR),
+    .BIAS_TAU_NS  (BIAS_TAU_NS)
   ) model (
     .vdd  (vdd),
     .en   (en),
@@ -245,7 +249,7 @@ module sequencer_tb #(
     en    <= 1'b1;
     rst_n <= 1'b0;
 
-    if (DELAY_NS < 0.0 || SLEW_V_PER_US <= 0.0 || TAU_NS <= 0.0)
+    if (DELAY_NS < 0.0 || SLEW_V_PER_US <= 0.0 || TAU_NS <= 0.0 || BIAS_TAU_NS <= 0.0)
       fail("the model's corner parameters are not given");
     if (model.SETTLE_CYCLES != product.SETTLE_CYCLES)
       fail($sformatf("the model counts %0d cycles, the sequencer's default is %0d",
@@ -336,8 +340,8 @@ module sequencer_tb #(
     if (rises != rises_wanted)
       fail($sformatf("READY rose %0d times over %0d wakes", rises, rises_wanted));
 
-    $display("model corner: DELAY_NS %0.6f, SLEW_V_PER_US %0.6f, TAU_NS %0.6f, SETTLE_CYCLES %0d",
-             DELAY_NS, SLEW_V_PER_US, TAU_NS, model.SETTLE_CYCLES);
+    $display("model corner: DELAY_NS %0.6f, SLEW_V_PER_US %0.6f, TAU_NS %0.6f, BIAS_ERROR %0.6f, BIAS_TAU_NS %0.6f, SETTLE_CYCLES %0d",
+             DELAY_NS, SLEW_V_PER_US, TAU_NS, BIAS_ERROR, BIAS_TAU_NS, model.SETTLE_CYCLES);
     $display("wakes checked: %0d", rises);
     $display("failures = %0d", failures);
     $finish;

@@ -22,7 +22,7 @@ FAULT = ROOT / "tests" / "faults" / "settle_counter_narrow.patch"
 RESET_TEXT = """run 0, seed 1: 0 of 600 samples unknown, 0 high in reset
 run 16, flops at X: 600 of 600 samples unknown, 0 high in reset
 failure in run 3: READY is high in 12 samples with RST_N low
-model corner: DELAY_NS 1500.000000, SLEW_V_PER_US 0.250000, TAU_NS 2500.000000
+model corner: DELAY_NS 2152.400000, SLEW_V_PER_US 0.072737, TAU_NS 841.350000, BIAS_ERROR 0.004647, BIAS_TAU_NS 6476.400000
 failures = 1
 unknown_outputs = 600
 """
@@ -71,9 +71,19 @@ class ReadTest(unittest.TestCase):
         with self.assertRaises(sequencer.BenchError):
             sequencer.check_corner(RESET_TEXT.replace("model corner", "corner"), sequencer.CORNERS["tt"])
 
+    def test_bias_parameters_are_checked(self):
+        for old, new in (("BIAS_ERROR 0.004647", "BIAS_ERROR 0.009294"), ("BIAS_TAU_NS 6476.4", "BIAS_TAU_NS 3238.2")):
+            with self.assertRaises(sequencer.BenchError, msg=new):
+                sequencer.check_corner(RESET_TEXT.replace(old, new), sequencer.CORNERS["tt"])
+        with self.assertRaises(sequencer.BenchError):
+            sequencer.check_corner(RESET_TEXT.replace(", BIAS_ERROR 0.004647, BIAS_TAU_NS 6476.400000", ""),
+                                   sequencer.CORNERS["tt"])
+
     def test_three_corners(self):
         self.assertEqual(list(sequencer.CORNERS), ["tt", "ss_cold", "ff_hot"])
-        self.assertEqual(sequencer.CORNERS["ss_cold"]["TAU_NS"], 4000.0)
+        self.assertEqual(sequencer.CORNERS["ss_cold"]["TAU_NS"], 668.92)
+        for corner in sequencer.CORNERS.values():
+            self.assertEqual(set(corner), set(sequencer.PARAMETERS))
 
 
 #------------------------------------------------------------------------------
