@@ -18,24 +18,70 @@ VREF_NOMINAL scaled by the trim code plus the supply term. The ramp is the
 mirror current's rise across R3, so SLEW_V_PER_US holds at code 1000 and
 scales with the code like the final value.
 
+The slow settling of the bias is added to that path from the release
+t_r, the instant where the ramp hands over to TAU_NS:
+
+    VREF(t) = path(t) + V_final·BIAS_ERROR·(e^(−(t − t_r)/BIAS_TAU_NS) − e^(−(t − t_r)/TAU_NS))
+
+The bias's error reaches VREF through the loop, so the term rises with
+TAU_NS from zero at t_r and then decays with BIAS_TAU_NS. Its tail is
+V_final·BIAS_ERROR·e^(−(t − t_r)/BIAS_TAU_NS), relative to the final value,
+so it scales with the code like the rest of the path. t_r lies
+DELAY_NS + (V_final − SLEW·TAU)/SLEW after EN, which is the same at every
+code. BIAS_ERROR = 0 (the default) leaves the path alone. Table 1 lists the
+parameters of the wake-up.
+
+.. list-table:: Table 1. Wake-up parameters of the model
+   :header-rows: 1
+
+   * - Parameter
+     - Default
+     - Meaning
+   * - DELAY_NS
+     - 2000
+     - dead time from EN to the ramp
+   * - SLEW_V_PER_US
+     - 0.3
+     - ramp slope at code 1000
+   * - TAU_NS
+     - 2500
+     - the loop's settling after the ramp
+   * - BIAS_ERROR
+     - 0
+     - relative error of VREF from the bias, at t_r
+   * - BIAS_TAU_NS
+     - 5000
+     - time constant of the bias's settling
+
+The term stands for the settling of the bias after a power-down. VC (the
+core's cascode gate from the self-biased generator in cascode_bias) starts
+at VDD and reaches its level through RC (about 4.5 MΩ at typical), loaded
+by the core cascodes' gates, which takes several µs. Until then the
+generator's current is low and VCP (VCPA less the generator current times
+RP) sits high. The amplifier's PMOS output mirror is then short of VDS, and
+its offset moves VREF up by a few mV, which decays with the bias. This
+account rests on node waveforms of the schematic at ss_cold, which are not
+recorded with the figures below. In the model bench the tail is about ten
+times smaller at tt than at ss_cold and under 0.05% at ff_hot (Table 3).
+
 2 Bench
 -------
 
 The model bench (benches/model.py) is one command bench. At the corner
 under test it runs three transistor transients of the macro through the
 sign-off header and netlist, with EN, TRIM and CLK through 1 kΩ, 5 ns edges
-and VREF loaded with 1 pF, and then the model in Icarus. Table 1 lists the
+and VREF loaded with 1 pF, and then the model in Icarus. Table 2 lists the
 runs.
 
-.. list-table:: Table 1. Runs of the model bench
+.. list-table:: Table 2. Runs of the model bench
    :header-rows: 1
 
    * - Run
      - Conditions
      - Gives
    * - wake_0000
-     - code 0000, EN rises at 1 µs from the power-down operating point, 24 µs after EN
-     - DELAY_NS and SLEW_V_PER_US
+     - code 0000, EN rises at 1 µs from the power-down operating point, 48 µs after EN
+     - DELAY_NS, SLEW_V_PER_US, BIAS_ERROR and BIAS_TAU_NS
    * - step
      - code 1000, running from its operating point, 10 nA into VG from 2 µs, 16 µs after the step
      - TAU_NS and VREF_NOMINAL
@@ -61,22 +107,38 @@ under a thirtieth. A fit with r² under 0.99 fails. At ss_cold the loop
 slightly overshoots (18 µV, 0.25% of the step) and the tail bends towards
 its zero crossing, so r² is lower there than at the other corners. The
 fitted τ is the effective constant of that second-order tail, not
-1/(2π·UGF).
+1/(2π·UGF). The bias is settled during the step, so the step does not show
+the slow term.
+
+The slow tail of wake_0000 gives the bias's parameters. It is fitted from
+ten TAU_NS after the ramp's 90% crossing, where the loop's own approach has
+died away, to the end of the run. VREF is fitted there as
+c + a·e^(−(t − t_start)/τ) by least squares, each sample weighted by its
+share of the time, with τ searched on a logarithmic grid from a hundredth
+to twice the window and refined by golden section. BIAS_TAU_NS is τ, and
+BIAS_ERROR is a/c carried back along the fitted exponential to t_r. The
+bench fails on a window of fewer than 20 samples, a τ at either end of the
+search, a window shorter than three τ, or a fit with r² under 0.99. A tail
+that stays within 0.05% of the final value (a twentieth of the 1% band)
+over the whole window is measured as no tail, since it cannot move the band
+entry. BIAS_ERROR is then 0, the bench says so on its error output, and
+bias_tau_ns and bias_fit_r2 are not printed.
 
 The settling time runs from EN's 50% crossing to the instant VREF enters
 its 1% band for good, interpolated at the band edge. The final value is
-the mean over the last 2 µs of the run. The transistor and model runs use
-the same measurement code (benches/model_measure.py). The figure of the
-row is settle_error_pct = 100·|t_model − t_transistor| / t_transistor.
+the mean over the last 2 µs of the run, 46 to 48 µs after EN. The transistor
+and model runs use the same measurement code (benches/model_measure.py).
+The figure of the row is
+settle_error_pct = 100·|t_model − t_transistor| / t_transistor.
 
 3 Figures
 ---------
 
-Table 2 gives the figures of the extracted macro, each from one
-``signoff sim`` run of the model bench, as committed with this record, at
-its corner on the flat extraction of the drawn macro.
+Table 3 gives the figures of the extracted macro, from the flat extraction
+of the drawn macro. Each column is one run of the model bench at commit
+ae36111, ``signoff sim signoff/teal_anchor.toml model --corner CORNER -j 1``.
 
-.. list-table:: Table 2. Model bench figures (extracted macro)
+.. list-table:: Table 3. Model bench figures (extracted macro)
    :header-rows: 1
 
    * - Figure
@@ -84,13 +146,13 @@ its corner on the flat extraction of the drawn macro.
      - ss_cold
      - ff_hot
    * - delay_ns
-     - 1022
-     - 3234
-     - 434
+     - 2152
+     - 4060
+     - 1324
    * - slew_v_per_us
-     - 0.0740
-     - 0.0803
-     - 0.0544
+     - 0.0727
+     - 0.0549
+     - 0.0683
    * - tau_ns
      - 841
      - 669
@@ -99,26 +161,57 @@ its corner on the flat extraction of the drawn macro.
      - 0.9985
      - 0.9945
      - 0.9997
+   * - bias_fit_start_us
+     - 18.03
+     - 20.66
+     - 19.46
+   * - bias_tail_pct (at the fit's start)
+     - 0.126
+     - 1.294
+     - 0 (under 0.05%)
+   * - bias_tau_ns
+     - 6476
+     - 4506
+     - none
+   * - bias_fit_r2
+     - 0.9994
+     - 0.9989
+     - none
+   * - release_us
+     - 9.60
+     - 14.37
+     - 9.11
+   * - bias_error_pct
+     - 0.465
+     - 5.227
+     - 0
    * - t_settle_transistor_us
-     - 10.53
-     - 12.51
-     - 12.65
+     - 12.45
+     - 21.94
+     - 12.09
    * - t_settle_model_us
-     - 10.30
-     - 11.53
-     - 12.73
+     - 11.34
+     - 21.81
+     - 11.61
    * - settle_error_pct (at most 15%)
-     - 2.20
-     - 7.86
-     - 0.61
+     - 8.94
+     - 0.58
+     - 3.99
 
-At ss_cold the transistors approach their final value more slowly than the
-small step's τ, so the model enters the band about 1 µs early there. The
-wake-up also carries a slower settling that the step does not show. VREF
-rises to 604.9 mV about 15 µs after EN and relaxes from there with a time
-constant of about 6 µs towards its operating-point value of 602.3 mV. The
-node behind it has not been identified. Both VREF waveforms stay inside the
-band once they have entered it.
+At ss_cold the transistors' VREF peaks at 611.2 mV 19.3 µs after EN and
+relaxes towards 602.4 mV. It leaves the band for the last time on that
+slow tail, so the bias term sets the band entry there. The tail is not a
+single exponential. Scratch fits to the same wake_0000 give a time constant
+from 4.5 to 5.7 µs as the fit's start moves from 21 to 26 µs after EN. The model's term
+rises with TAU_NS, faster than the transistors' overshoot, and the model
+peaks at 619.1 mV 16.5 µs after EN. Both stay far below the 660 mV of the
+wake bench.
 
-One corner of the bench takes about 17 s of CPU time on the extracted
-macro and about 9 s on the schematics. ``make model`` runs it at tt.
+At tt the transistors approach the band from below more slowly than the
+model, which enters it about 1.1 µs early. The small bias term at tt makes
+this 0.2 µs earlier than without it. At ff_hot the code 0000 tail stays
+within 0.12 mV of its final value from the fit's start, so BIAS_ERROR is
+0 there.
+
+One corner of the bench takes about 29 s of CPU time on the extracted
+macro. ``make model`` runs it at tt.
