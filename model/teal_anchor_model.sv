@@ -24,8 +24,9 @@ module teal_anchor_model #(
   // Power-down through R3 and the 1 pF load
   parameter real TAU_OFF_NS    = 420.0,
 
+  // The product's count of rtl/wake_sequencer.sv
   parameter real STEP_NS       = 10.0,
-  parameter int  SETTLE_CYCLES = 30
+  parameter int  SETTLE_CYCLES = 42
 ) (
   input  logic       vdd,
   input  logic       en,

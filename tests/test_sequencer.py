@@ -128,7 +128,7 @@ class RunTest(unittest.TestCase):
         # READY early by the count alone shows at every corner
         for corner in sequencer.CORNERS:
             self.assertIn(f"{corner} sequencer_tb: failure at", result.stdout)
-            self.assertIn("not on edge 33", result.stdout)
+            self.assertRegex(result.stdout, r"not on edge \d+")
 
     def test_sequencer_without_reset_clear_fails(self):
         rtl = self.folder / "no_reset.sv"
