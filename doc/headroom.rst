@@ -22,17 +22,17 @@ summarises the worst judged device of each point and fails if any keeps
 under 50 mV.
 
 Every figure below comes from one ``make headroom`` run on the schematic,
-with the circuits of the rebuilt amplifier and core committed beside this
-record (taps at 39 of 44 units, 640 µm² mirrors, degenerated amplifier
-loads and pfet_01v8 output mirror). Note that ff_hot at 1.62 V and the
-crossing ff_hot_1v62 are the same operating point, and the two runs agree.
+with the circuits of commit 1319bb1 (the replica-clamped start-up and the
+bias kick that ends on VCN). Note that ff_hot at 1.62 V and the crossing
+ff_hot_1v62 are the same operating point, and the two runs agree.
 
 2 Result
 --------
 
-Every judged device keeps at least 50 mV at every point, and the thinnest
-margin is 72 mV. Table 1 gives the worst judged device of each point, as
-the summary prints it.
+The run fails its 50 mV rule at two points, both in the start-up. Every
+device of the core, the amplifier and the bias keeps at least 72 mV at
+every point. Table 1 gives the worst judged device of each point, as the
+summary prints it.
 
 .. list-table:: Table 1. Worst judged device at each point (schematic)
    :header-rows: 1
@@ -42,16 +42,21 @@ the summary prints it.
      - Worst judged device
      - VDS − VDSsat
      - VREF
-   * - ss_lowrc_cold
-     - ss, 1.62 V, −40 °C, low
-     - error_amp PMOS output mirror (xmm21)
-     - 72.0 mV
-     - 601.83 mV
+   * - tt
+     - tt, 1.8 V, 27 °C, typical
+     - startup OK switch (xmokc)
+     - −745 mV, miss
+     - 602.97 mV
    * - ss_cold at 1.57 V
      - ss, 1.57 V, −40 °C, high
-     - error_amp PMOS output mirror (xmm21)
-     - 77.4 mV
-     - 602.32 mV
+     - startup clamp reference stack (xmrfs3)
+     - 36.1 mV, miss
+     - 602.31 mV
+   * - ss_lowrc_cold
+     - ss, 1.62 V, −40 °C, low
+     - startup clamp reference stack (xmrfs3)
+     - 66.1 mV
+     - 601.83 mV
    * - ss_cold
      - ss, 1.62 V, −40 °C, high
      - error_amp PMOS output mirror (xmm21)
@@ -61,7 +66,7 @@ the summary prints it.
      - ff, 1.98 V, 85 °C, high
      - error_amp PMOS output cascode (xmk21)
      - 88.0 mV
-     - 601.78 mV
+     - 601.75 mV
    * - ss_cold_1v98
      - ss, 1.98 V, −40 °C, high
      - error_amp PMOS output mirror (xmm21)
@@ -71,17 +76,23 @@ the summary prints it.
      - ff, 1.98 V, 85 °C, low
      - error_amp input pair (xmn1)
      - 111.9 mV
-     - 601.35 mV
+     - 601.32 mV
    * - ff_hot at 1.62 V, ff_hot_1v62
      - ff, 1.62 V, 85 °C, low
      - error_amp input pair (xmn1)
      - 114.3 mV
-     - 601.45 mV
-   * - tt
-     - tt, 1.8 V, 27 °C, typical
-     - error_amp NMOS copy (xmon1)
-     - 119.9 mV
-     - 602.97 mV
+     - 601.42 mV
+
+xmokc is the switch that holds the start-up's OK node at VDD after
+release. In this operating point it carries 644 nA with 23 mV across it, so
+the bench judges it as a device rather than a closed switch (under 20 mV).
+A rerun of the same deck by hand put 6 mV across it, so the operating point
+of the released start-up is not unique. Where the 644 nA goes was not
+found. xmrfs3 is the last unit of the bias stack that feeds the clamp
+reference. After release SENSE lifts SHIFT, and at ss_cold with 1.57 V the
+stack keeps 36 mV. The reference is not used once released, so a stack
+in triode there does not move VREF, but the rule is not met. Both stand in
+signoff/pending as headroom_startup.
 
 Table 2 gives the worst margin of the groups that sit closest to their
 limit, in mV, from the same run. The groups are named by their instances
@@ -180,6 +191,15 @@ in error_amp and bandgap_core.
      - 799
      - 453
      - 821
+   * - start-up clamp reference stack (xmrfs3)
+     - 461
+     - 84
+     - 36
+     - 439
+     - 66
+     - 813
+     - 458
+     - 843
 
 The margins follow the design. At the cold corners the core mirrors and
 the amplifier's output mirror share what VC and VCP leave below VDD, and
@@ -187,7 +207,7 @@ the low-resistor cold crossing, with the highest currents, is the thinnest
 point. At the hot corners VG sits closest to VDD, so the amplifier's PMOS
 output cascodes and the input pair, whose drains sit on the degenerated
 NMOS loads, are the thinnest. The tail keeps 183 mV at ss_cold and 1.57 V
-with the taps at 0.89 of VEB. Between 79 and 81 devices are not judged at
+with the taps at 0.89 of VEB. Between 127 and 129 devices are not judged at
 each point: closed switches, off power-down clamps and enable logic, and
-the inner members of the start-up replica, limiter and bias pull-up
-stacks.
+the inner members of the start-up's replica and reference stacks and the
+bias pull-up stack.
