@@ -39,7 +39,7 @@ commit 692ec68 (bias kick ended on VCN, VCP discharged during the kick),
 which are those of this release, but with the first cut's SETTLE_CYCLES of
 30. Their settling times and peaks do not depend on the count. READY came
 31 to 33 µs after EN in those runs, and comes 43 to 45 µs after EN with
-the count of 42 that they set (Section 4).
+the count of 42 that they set (Section 5).
 
 2 Crossings
 -----------
@@ -188,7 +188,34 @@ ended late, then VCP left behind"), which mismatch of the amplifier's PMOS
 mirror makes longer. The row wake_mismatch_settle of benches/recorded.toml stays missed,
 and the miss stands in signoff/pending as settle_budget.
 
-4 Settle count
+4 Trim with 200 samples
+-----------------------
+
+The trim bench ran 200 mismatch samples at tt on the schematic. Two of them
+(samples 10 and 175) stopped in ngspice with a singular matrix at the
+emitter of a Q1 pnp (xq12) during the code search, so the run and its
+summary (benches/trim_record.py) ended in an error, and the row figures of
+the sign-off command were not given. Table 5 gives the figures of the 198
+samples that ran, taken from their logs by hand. The two failed samples are
+not counted and stand in signoff/pending.
+
+.. list-table:: Table 5. Trim bench, 198 of 200 samples at tt (make trim200, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - σ of VREF at code 1000, in % of 600 mV
+     - 1.21%
+   * - VREF at code 1000, least and greatest
+     - 97.2% and 103.3% of 600 mV
+   * - worst VREF error after trim, −40 to 85 °C, 1.62 to 1.98 V
+     - 0.84%
+   * - samples outside ±1.5% after trim
+     - 0
+   * - samples on an end code (0000 or 1111)
+     - 0 (codes 0100 to 1100 were chosen)
+
+5 Settle count
 --------------
 
 SETTLE_CYCLES is 1.5 times the worst settling time in 1 µs clock cycles,

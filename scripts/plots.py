@@ -94,7 +94,7 @@ def wake_up(run, out, label):
 
 
 def trim_codes(run, out, label):
-    fig, axis = figure(f"VREF against trim code at 27 °C, 1.8 V, tt samples ({label})", "trim code", "VREF (mV)")
+    fig, axis = figure(f"VREF against trim code, 30 samples at tt ({label})", "trim code", "VREF (mV)")
     logs = sorted((run / "spec" / "trim").glob("tt_sample_*/command.log"))
     if not logs:
         raise PlotError("no trim sample at tt")
@@ -114,7 +114,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="sign-off run folder, such as build/signoff/teal_anchor")
     parser.add_argument("--out", type=Path, default=Path("doc"))
-    parser.add_argument("--label", default="extracted macro, sign-off run")
+    parser.add_argument("--label", default="extracted, sign-off run")
     arguments = parser.parse_args()
 
     try:
