@@ -49,7 +49,7 @@ Figure 1 shows the blocks.
 
 Every figure of this datasheet names the run that made it. Unless a table
 says otherwise, it comes from the sign-off run of ``make check`` on a clean
-clone of commit ae78332, whose circuits and layout are those of this
+clone of commit 3968da7, whose circuits and layout are those of this
 release. That run simulates the flat extraction of the whole drawn macro
 (capacitance only, wiring between the blocks included).
 

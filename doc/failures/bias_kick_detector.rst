@@ -51,5 +51,7 @@ is short of VDS, and VREF overshoots by about 8 mV and relaxes with the
 bias. A third weak device that pulled VC down during the kick settled
 every corner within 4 to 10 µs (wake bench, schematic), but VC then
 started far below its level, the core ran above its final current, and
-the extracted macro peaked at 789 mV at ss_cold. It was not kept. The
+the extracted macro peaked at 789 mV at ss_cold. The same device at half
+the strength (L = 16 µm) still peaked at 651 mV at ss_cold on the
+schematic, 9 mV from the limit before extraction. Neither was kept. The
 21.7 µs stands, and SETTLE_CYCLES covers it.

@@ -83,7 +83,7 @@ corners that the row names (tt at 1.8 V and 27 °C, ss_cold at 1.62 V and
 −40 °C with high resistors and capacitors, ff_hot at 1.98 V and 85 °C with low
 ones). Every transistor figure comes from the flat extraction of the whole
 drawn macro (capacitance only, wiring between the blocks included), made by
-the sign-off run of `make check` on a clean clone of commit ae78332. The trim
+the sign-off run of `make check` on a clean clone of commit 3968da7. The trim
 rows are the worst of 30 mismatch samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -126,15 +126,9 @@ The wake bench wakes six times, once from a full power-down, then after
 power-downs of 0.3, 0.2, 1 and 10 µs and after a 20 ns EN glitch, and the
 ready and peak rows take the worst wake. The power_on figures are the worse
 of the 1 µs and 100 µs ramps. In that run every row of both configurations
-was met, all six cells passed DRC, LVS and the LEF check, and five of the
-six planted faults were caught. The sixth, an amplifier tail drawn at the
-kit's minimum width, left the wake bench at ss_cold unsettled at the end of
-its window, so the row gave no value rather than a miss, which the fault
-check does not count. The fault now draws the tail 0.65 µm wide, and the
-wake bench on a patched copy (run by hand, extracted) then missed
-ready_accuracy at every corner (1.48% at tt, 3.56% at ss_cold, 1.32% at
-ff_hot) with every wake measured. Table 2b gives further figures of the
-same sign-off run.
+was met, all six cells passed DRC, LVS and the LEF check, all six planted
+faults were caught, and both configurations ended in SIGNOFF PASS. Table
+2b gives further figures of the same sign-off run.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
@@ -191,8 +185,11 @@ or ERROR:
     make check
 
 Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the pending list, which is the
-state of this cut.
+OPEN means that everything that failed is on the pending list. Both
+configurations of this release end in SIGNOFF PASS. The pending list still
+holds three items of the recorded runs that stand outside the sign-off run
+(the plan's settling budget at ss_cold, the start-up's headroom and two
+trim samples that do not converge).
 
 Table 4 lists the further targets. The recorded runs are too long for the
 sign-off run, and their results, misses too, are in the record of the
