@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from netlist import KIT_MOS, NetlistError, command_inputs, logical_lines
+from netlist import KIT_MOS, NetlistError, command_inputs, logical_lines, subcircuit_span
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "teal_anchor"
@@ -47,17 +47,10 @@ def split_top(text):
     amplifier side. Both sides become ports, after the top's own.
     """
     lines = logical_lines(text)
-    start = next((index for index, line in enumerate(lines)
-                  if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == TOP), None)
-    if start is None:
-        raise LoopError(f"no subcircuit {TOP} in the netlist")
-    stop = next((index for index in range(start + 1, len(lines))
-                 if lines[index].split()[0].lower() == ".ends"), None)
-    if stop is None:
-        raise LoopError(f"subcircuit {TOP} has no .ends")
-
-    header = lines[start].split()
-    ports = [field for field in header[2:] if "=" not in field]
+    try:
+        start, stop, ports = subcircuit_span(lines, TOP)
+    except NetlistError as error:
+        raise LoopError(str(error)) from error
     if BREAK_NET in (port.lower() for port in ports):
         raise LoopError("VG is a port of the top, so it cannot be cut inside it")
 

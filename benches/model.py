@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import model_measure as measure
 from loop import LoopError, cells_with_top
-from netlist import NetlistError, command_inputs, logical_lines
+from netlist import NetlistError, command_inputs, logical_lines, subcircuit_span
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model" / "teal_anchor_model.sv"
@@ -66,17 +66,10 @@ class BenchError(RuntimeError):
 def probe_top(text):
     """A copy of the top, named teal_anchor_probe, with VG as a last port."""
     lines = logical_lines(text)
-    start = next((index for index, line in enumerate(lines)
-                  if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == TOP), None)
-    if start is None:
-        raise BenchError(f"no subcircuit {TOP} in the netlist")
-    stop = next((index for index in range(start + 1, len(lines))
-                 if lines[index].split()[0].lower() == ".ends"), None)
-    if stop is None:
-        raise BenchError(f"subcircuit {TOP} has no .ends")
-
-    header = lines[start].split()
-    ports = [field for field in header[2:] if "=" not in field]
+    try:
+        start, stop, ports = subcircuit_span(lines, TOP)
+    except NetlistError as error:
+        raise BenchError(str(error)) from error
     if PROBE_NET in (port.lower() for port in ports):
         raise BenchError("VG is already a port of the top")
     body = lines[start + 1:stop]

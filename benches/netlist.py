@@ -57,6 +57,20 @@ def subcircuits(text):
     return found
 
 
+def subcircuit_span(lines, name):
+    """Index of a subcircuit's .subckt line and of its .ends, and its ports."""
+    start = next((index for index, line in enumerate(lines)
+                  if line.split()[0].lower() == ".subckt" and line.split()[1].lower() == name), None)
+    if start is None:
+        raise NetlistError(f"no subcircuit {name} in the netlist")
+    stop = next((index for index in range(start + 1, len(lines))
+                 if lines[index].split()[0].lower() == ".ends"), None)
+    if stop is None:
+        raise NetlistError(f"subcircuit {name} has no .ends")
+    ports = [field for field in lines[start].split()[2:] if "=" not in field]
+    return start, stop, ports
+
+
 def _target(fields):
     names = [field for field in fields[1:] if "=" not in field]
     if not names:

@@ -16,19 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model
 import model_measure as measure
-
-
-def uneven_time(stop, points):
-    # Uneven steps, as ngspice takes them
-    time, instant = [], 0.0
-    base = stop / points
-    for index in range(points * 2):
-        time.append(instant)
-        instant += base * (0.6 if index % 3 else 1.3)
-        if instant > stop:
-            break
-    time.append(stop)
-    return time
+from signals import uneven_time, write_table
 
 
 def wake(time, start, delay, slope, final, tau):
@@ -44,15 +32,6 @@ def wake(time, start, delay, slope, final, tau):
         else:
             values.append(final - knee * math.exp(-(t - ramp_end) / tau))
     return values, ramp_end
-
-
-def write_table(folder, name, columns):
-    names = list(columns)
-    rows = zip(*columns.values())
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path = Path(folder) / name
-    path.write_text("\n".join(lines) + "\n")
-    return path
 
 
 #------------------------------------------------------------------------------

@@ -15,28 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import waveform
-
-
-def uneven_time(stop, points):
-    # Uneven steps, as ngspice takes them
-    time, instant = [], 0.0
-    base = stop / points
-    for index in range(points * 2):
-        time.append(instant)
-        instant += base * (0.6 if index % 3 else 1.3)
-        if instant > stop:
-            break
-    time.append(stop)
-    return time
-
-
-def write_table(folder, name, columns):
-    names = list(columns)
-    rows = zip(*columns.values())
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    path = Path(folder) / name
-    path.write_text("\n".join(lines) + "\n")
-    return path
+from signals import uneven_time, write_table
 
 
 #------------------------------------------------------------------------------
