@@ -51,6 +51,10 @@ def write_deck(folder, header, cells, top, devices):
         "rtrim2  t2 0 1k",
         "xdut vdd 0 en t0 t1 t2 t3 vref teal_anchor",
         "cload vref 0 1p",
+        # At the default reltol of 1e-3 the operating point of the released
+        # start-up stops with its OK node 6 mV above VDD and 160 nA through
+        # the closed switch xmokc with nowhere to go; 1e-5 settles it.
+        ".option reltol=1e-5",
         ".control",
         "set num_threads=1",
         "op",

@@ -96,10 +96,9 @@ class Session:
                 break
             lines.append(line)
         text = "".join(lines)
-        for bad in ("Error", "error:", "singular matrix", "Timestep too small",
-                    "iteration limit reached", "aborted"):
-            if bad in text:
-                raise search.MeasureError(f"ngspice reported '{bad}'")
+        bad = failure(text)
+        if bad:
+            raise search.MeasureError(f"ngspice reported '{bad}'")
         return text
 
     def close(self):
@@ -109,6 +108,30 @@ class Session:
         except BrokenPipeError:
             pass
         self.process.wait()
+
+
+FATAL = ("Error", "error:", "Timestep too small", "iteration limit reached", "aborted")
+
+
+def failure(text):
+    """The first message of an ngspice answer that ends a sample, or None.
+
+    A singular matrix at one point of a sweep is where ngspice turns to gmin
+    and source stepping. It ends the sample only if no stepping completes
+    after it; once one does, the point's solution is a converged one.
+    """
+    for bad in FATAL:
+        if bad in text:
+            return bad
+    waiting = False
+    for line in text.lower().splitlines():
+        if "singular matrix" in line:
+            waiting = True
+        elif waiting and "stepping completed" in line:
+            waiting = False
+        elif waiting and "source stepping failed" in line:
+            return "singular matrix"
+    return "singular matrix" if waiting else None
 
 
 def drive_logic(vdd, code):

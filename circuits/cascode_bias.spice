@@ -94,7 +94,7 @@ xrp10  RP9    VCP    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 *------------------------------------------------------------------------------
 * Cascode gate decoupling
 *------------------------------------------------------------------------------
-xcvc   VC     VDD                 sky130_fd_pr__cap_mim_m3_1  w=16   l=16                                         $ holds VC to VDD against the core drains
+xcvc   VC     VDD                 sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                         $ with RC, 1.1 us, so VC settles early in a wake
 xcvcp  VCP    VDD                 sky130_fd_pr__cap_mim_m3_1  w=10   l=10                                         $ holds VCP to VDD against VG
 xcvcn  VCN    VSS                 sky130_fd_pr__cap_mim_m3_1  w=10   l=10                                         $ holds VCN to VSS against VG
 
@@ -124,7 +124,7 @@ xmkcp  VCP    SENSE  VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0
 * Power-down clamps
 *------------------------------------------------------------------------------
 xmcbp  VBP    ENBUF  VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
-xmcvc  VC     ENBUF  VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26  ps=2.26  $ clears 0.5 pF inside 1 us
+xmcvc  VC     ENBUF  VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.84 l=0.5  ad=0.244 as=0.244 pd=2.26  ps=2.26  $ clears xcvc inside 0.5 us
 xmcvcp VCP    ENBUF  VDD    VDD   sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
 xmcvcn VCN    ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C
 xmcvbn VBN    ENB    VSS    VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.122 as=0.122 pd=1.42  ps=1.42  $ L=0.5 for low leakage at 85 C

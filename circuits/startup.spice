@@ -69,16 +69,16 @@ xmrclr RELEASE ENB     VSS     VSS   sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  a
 xmrfs1 SHIFT1  VBP     VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
 xmrfs2 SHIFT2  VBP     SHIFT1  VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
 xmrfs3 SHIFT   VBP     SHIFT2  VDD   sky130_fd_pr__pfet_01v8_lvt w=2    l=8    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ bias unit
-xmshft SHIFT   SHIFT   VEBREF  VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
+xmshft SHIFT   SHIFT   VEBREF  VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ lvt keeps SHIFT low, so xmrfs1-3 keep VDS at 1.57 V
 xqref  VSS     VSS     VEBREF        sky130_fd_pr__pnp_05v5_W3p40L3p40                                                              $ same device as Q2
-xmcnv1 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ eight units against one in SHIFT
-xmcnv2 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
-xmcnv3 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
-xmcnv4 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
-xmcnv5 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
-xmcnv6 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
-xmcnv7 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
-xmcnv8 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8     w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
+xmcnv1 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ eight units against one in SHIFT
+xmcnv2 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
+xmcnv3 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
+xmcnv4 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
+xmcnv5 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
+xmcnv6 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
+xmcnv7 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
+xmcnv8 TARGET  SHIFT   SENSE   VSS   sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58  as=0.58  pd=4.58  ps=4.58  $ clamp reference unit
 xrc1   SENSE   RC1     VSS     sky130_fd_pr__res_high_po   w=0.35 l=118
 xrc2   RC1     RC2     VSS     sky130_fd_pr__res_high_po   w=0.35 l=118
 xrc3   RC2     RC3     VSS     sky130_fd_pr__res_high_po   w=0.35 l=118

@@ -1396,7 +1396,7 @@ proc cascode_bias {} {
     set clamp_w      0.42
     set clamp_l      0.5
     set vc_clamp_w   0.84
-    set vc_cap       16
+    set vc_cap       11
     set vcp_cap      10
     set vcn_cap      10
 
@@ -1879,7 +1879,7 @@ proc startup {} {
     set pair    [device pfet_01v8_lvt w $pair_w l $pair_l guard 0 topc 0 botc 1]
     set sink    [device nfet_01v8 w $sink_w l $sink_l guard 0 topc 0 botc 1]
     set switch  [device nfet_01v8 w $switch_w l $switch_l guard 0 topc 0 botc 1]
-    set shifter [device nfet_01v8 w $shift_w l $shift_l guard 0 topc 0 botc 1]
+    set shifter [device nfet_01v8_lvt w $shift_w l $shift_l guard 0 topc 0 botc 1]
     set cut     [device nfet_01v8 w $cut_w l $cut_l guard 0 topc 0 botc 1]
     set mirror  [device pfet_01v8_lvt w $target_w l $target_l guard 0 topc 0 botc 1]
     set copy    [device pfet_01v8_lvt w $copy_w l $copy_l guard 0]

@@ -119,6 +119,44 @@ class Parsing(unittest.TestCase):
             trim.read_sweep(rows)
 
 
+class Convergence(unittest.TestCase):
+    """Which ngspice answers end a sample. The lines are as ngspice prints them."""
+
+    SINGULAR = "Warning: singular matrix:  check node q.xdut.xcore.xq12.qpnp#emitter\n"
+
+    def test_clean_answer_passes(self):
+        text = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+        self.assertIsNone(trim.failure(text))
+
+    def test_recovered_singular_matrix_passes(self):
+        text = (self.SINGULAR + "Note: Starting dynamic gmin stepping\n"
+                "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+                "Note: True gmin stepping completed\nNo. of Data Rows : 26\n")
+        self.assertIsNone(trim.failure(text))
+
+    def test_unrecovered_singular_matrix_fails(self):
+        text = (self.SINGULAR + "Note: Starting dynamic gmin stepping\n"
+                "Warning: Dynamic gmin stepping failed\n")
+        self.assertEqual(trim.failure(text), "singular matrix")
+
+    def test_failed_source_stepping_fails(self):
+        text = (self.SINGULAR + "Warning: True gmin stepping failed\n"
+                "Warning: source stepping failed\nNote: Source stepping completed\n")
+        self.assertEqual(trim.failure(text), "singular matrix")
+
+    def test_second_singular_matrix_needs_its_own_recovery(self):
+        text = (self.SINGULAR + "Note: True gmin stepping completed\n" + self.SINGULAR)
+        self.assertEqual(trim.failure(text), "singular matrix")
+
+    def test_completion_before_the_warning_does_not_count(self):
+        text = "Note: Dynamic gmin stepping completed\n" + self.SINGULAR
+        self.assertEqual(trim.failure(text), "singular matrix")
+
+    def test_error_fails_whatever_follows(self):
+        text = "Error: no such vector v(vref)\nNote: True gmin stepping completed\n"
+        self.assertEqual(trim.failure(text), "Error")
+
+
 #------------------------------------------------------------------------------
 # Whole bench on a stand-in with a known answer
 #------------------------------------------------------------------------------
