@@ -26,7 +26,7 @@ module teal_anchor_model #(
 
   // The product's count of rtl/wake_sequencer.sv
   parameter real STEP_NS       = 10.0,
-  parameter int  SETTLE_CYCLES = 42
+  parameter int  SETTLE_CYCLES = 24
 ) (
   input  logic       vdd,
   input  logic       en,

@@ -6,12 +6,12 @@
 `timescale 1ns / 1ps
 
 // SETTLE_CYCLES is 1.5 times the worst settling time in 1 us clock cycles,
-// plus three cycles for the synchroniser: ceil(1.5 * 25.6) + 3 = 42. The
-// 25.6 us is the worst wake of make wake-mismatch (30 samples at ss_cold,
-// extracted macro), above the corners (21.8 us) and the crossings
-// (16.2 us). READY then rises 44 to 45 us after EN.
+// plus three cycles for the synchroniser: ceil(1.5 * 13.6) + 3 = 24. The
+// 13.6 us is the worst wake of make crossings (ff_highrc_hot, extracted
+// macro), above the corners (11.3 us) and the 30 mismatch samples at
+// ss_cold (12.2 us). READY then rises 25 to 27 us after EN.
 module wake_sequencer #(
-  parameter int SETTLE_CYCLES = 42
+  parameter int SETTLE_CYCLES = 24
 ) (
   input  logic clk,
   input  logic rst_n,
