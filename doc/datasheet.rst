@@ -299,10 +299,11 @@ the specification's band for the untrimmed typical value shaded.
 
 When EN rises, the bias starts, the start-up clamps VG and releases once the
 pnps conduct, and the loop settles. The sequencer synchronises EN with two
-flops and counts SETTLE_CYCLES = 42 cycles of CLK, then raises READY. The
-count is 1.5 times the worst settling time found (25.6 µs, 30 mismatch
-samples at ss_cold), plus three cycles for the synchroniser. Figure 5 shows
-the first wake of the wake bench at the three corners.
+flops and counts SETTLE_CYCLES = 24 cycles of CLK, then raises READY. The
+count is 1.5 times the worst settling time found (13.6 µs, ff with high
+resistors and capacitors at 85 °C and 1.98 V, ``make crossings``), plus
+three cycles for the synchroniser. Figure 5 shows the first wake of the
+wake bench at the three corners.
 
 .. figure:: wake_ready.png
 
@@ -318,7 +319,7 @@ Table 4 gives the timing of the logic pins.
      - Value
      - Condition
    * - EN high to READY high
-     - 43 to 45 µs (45 CLK edges)
+     - 25 to 27 µs (27 CLK edges)
      - 1 MHz CLK, every corner
    * - EN low to READY low
      - asynchronous, no clock edge needed

@@ -22,16 +22,16 @@ summarises the worst judged device of each point and fails if any keeps
 under 50 mV.
 
 Every figure below comes from one ``make headroom`` run on the schematic,
-with the circuits of commit 1319bb1 (the replica-clamped start-up and the
-bias kick that ends on VCN). Note that ff_hot at 1.62 V and the crossing
+with the circuits of commit e7e8564 (the start-up's clamp reference with
+low-VT shift and copy units). Note that ff_hot at 1.62 V and the crossing
 ff_hot_1v62 are the same operating point, and the two runs agree.
 
 2 Result
 --------
 
-The run fails its 50 mV rule at two points, both in the start-up. Every
-device of the core, the amplifier and the bias keeps at least 72 mV at
-every point. Table 1 gives the worst judged device of each point, as the
+The run meets its 50 mV rule at every point. The worst judged device keeps
+72.0 mV, the amplifier's PMOS output mirror at the low-resistor cold
+crossing. Table 1 gives the worst judged device of each point, as the
 summary prints it.
 
 .. list-table:: Table 1. Worst judged device at each point (schematic)
@@ -42,21 +42,16 @@ summary prints it.
      - Worst judged device
      - VDS − VDSsat
      - VREF
-   * - tt
-     - tt, 1.8 V, 27 °C, typical
-     - startup OK switch (xmokc)
-     - −745 mV, miss
-     - 602.97 mV
-   * - ss_cold at 1.57 V
-     - ss, 1.57 V, −40 °C, high
-     - startup clamp reference stack (xmrfs3)
-     - 36.1 mV, miss
-     - 602.31 mV
    * - ss_lowrc_cold
      - ss, 1.62 V, −40 °C, low
-     - startup clamp reference stack (xmrfs3)
-     - 66.1 mV
+     - error_amp PMOS output mirror (xmm21)
+     - 72.0 mV
      - 601.83 mV
+   * - ss_cold at 1.57 V
+     - ss, 1.57 V, −40 °C, high
+     - error_amp PMOS output mirror (xmm21)
+     - 77.4 mV
+     - 602.31 mV
    * - ss_cold
      - ss, 1.62 V, −40 °C, high
      - error_amp PMOS output mirror (xmm21)
@@ -82,17 +77,19 @@ summary prints it.
      - error_amp input pair (xmn1)
      - 114.3 mV
      - 601.42 mV
+   * - tt
+     - tt, 1.8 V, 27 °C, typical
+     - error_amp NMOS copy (xmon1)
+     - 119.9 mV
+     - 602.97 mV
 
-xmokc is the switch that holds the start-up's OK node at VDD after
-release. In this operating point it carries 644 nA with 23 mV across it, so
-the bench judges it as a device rather than a closed switch (under 20 mV).
-A rerun of the same deck by hand put 6 mV across it, so the operating point
-of the released start-up is not unique. Where the 644 nA goes was not
-found. xmrfs3 is the last unit of the bias stack that feeds the clamp
-reference. After release SENSE lifts SHIFT, and at ss_cold with 1.57 V the
-stack keeps 36 mV. The reference is not used once released, so a stack
-in triode there does not move VREF, but the rule is not met. Both stand in
-signoff/pending as headroom_startup.
+The start-up's OK switch (xmokc) now sits at 0 V across at every point, a
+closed switch that is not judged. Its earlier 23 mV came from an operating
+point that had not converged, which a tighter reltol in the deck removes
+(see the failure note on the headroom operating point). xmrfs3, the last
+unit of the bias stack that feeds the clamp reference, keeps 177 mV at
+ss_cold with 1.57 V, against 36 mV before its shift and copy units became
+low-VT.
 
 Table 2 gives the worst margin of the groups that sit closest to their
 limit, in mV, from the same run. The groups are named by their instances
@@ -192,14 +189,14 @@ in error_amp and bandgap_core.
      - 453
      - 821
    * - start-up clamp reference stack (xmrfs3)
-     - 461
-     - 84
-     - 36
-     - 439
-     - 66
-     - 813
-     - 458
-     - 843
+     - 594
+     - 226
+     - 177
+     - 582
+     - 208
+     - 938
+     - 582
+     - 966
 
 The margins follow the design. At the cold corners the core mirrors and
 the amplifier's output mirror share what VC and VCP leave below VDD, and

@@ -34,12 +34,11 @@ misses too. Table 1 lists them.
        --samples 200``, then benches/trim_record.py
      - schematic
 
-The crossings and the mismatch run were made on the circuits and layout of
-commit 692ec68 (bias kick ended on VCN, VCP discharged during the kick),
-which are those of this release, but with the first cut's SETTLE_CYCLES of
-30. Their settling times and peaks do not depend on the count. READY came
-31 to 33 µs after EN in those runs, and comes 43 to 45 µs after EN with
-the count of 42 that they set (Section 5).
+The crossings and the mismatch run were made on commit 3d19ec1, whose
+circuits, layout and SETTLE_CYCLES of 24 are those of this release. The
+count was set from a first pass of both runs on commit e7e8564, with the
+count of 42 before it (Section 5). Settling times and peaks were the same
+in both passes, because they do not depend on the count.
 
 2 Crossings
 -----------
@@ -103,11 +102,11 @@ and crossing_vref_trimmed.
      - ss_cold_1v98
    * - ripple_1m
      - ≤ 1%
-     - 0.36%
+     - 0.41%
      - ss_lowrc_cold
    * - ripple_100k
      - ≤ 1%
-     - 0.68%
+     - 0.77%
      - ss_lowrc_cold
    * - loop_phase_margin
      - ≥ 45°
@@ -115,20 +114,20 @@ and crossing_vref_trimmed.
      - ss_cold_1v98
    * - ready_accuracy
      - ≤ 1%
-     - 0.072%
+     - 0.0078%
      - ss_cold_1v98
    * - vref_peak
      - ≤ 660 mV
-     - 607.4 mV
+     - 604.0 mV
      - ss_lowrc_cold
    * - vref_peak_power_on
      - ≤ 660 mV
-     - 612.1 mV
+     - 604.0 mV
      - ss_lowrc_cold, 100 µs ramp
    * - power_on_ready_accuracy
      - ≤ 1%
-     - 0.065%
-     - ss_cold_1v98, 1 µs ramp
+     - 0.017%
+     - ff_highrc_hot, 1 µs ramp
    * - idd_off
      - ≤ 20 nA
      - 5.9 nA
@@ -148,7 +147,7 @@ and crossing_vref_trimmed.
 
 The loop's unity-gain frequency ranged from 79 kHz (ff_highrc_hot) to
 134 kHz (ss_lowrc_cold), and the worst settling time of a wake was
-16.2 µs (ff_highrc_hot).
+13.6 µs (ff_highrc_hot).
 
 3 Wake-up with mismatch
 -----------------------
@@ -165,41 +164,48 @@ Table 4 gives the figures over all samples and wakes.
      - σ
    * - EN to VREF inside its 1% band
      - 8.4 µs
-     - 25.6 µs (sample 25)
-     - 4.9 µs
+     - 12.2 µs (sample 15)
+     - 0.87 µs
    * - VREF at READY, from its final value
-     - 0.0009%
-     - 0.30% (sample 25)
-     - 0.071%
+     - 0.00002%
+     - 0.050% (sample 5)
+     - 0.011%
    * - highest VREF after EN
-     - 598.6 mV
-     - 625.1 mV (sample 22)
-     - 7.2 mV
+     - 584.5 mV
+     - 620.8 mV (sample 17)
+     - 8.2 mV
    * - VREF at code 1000
-     - 593.9 mV
-     - 614.1 mV
-     - 5.6 mV
+     - 583.8 mV
+     - 618.6 mV
+     - 8.2 mV
 
-Every sample met ready_time, ready_accuracy and vref_peak. The plan's
-settling budget of 20 µs was missed: 123 of the 176 wakes that left their
-band settled later than 20 µs, and the worst took 25.6 µs. The cause is
-the slow settling of the bias after a power-down (failure note "Bias kick
-ended late, then VCP left behind"), which mismatch of the amplifier's PMOS
-mirror makes longer. The row wake_mismatch_settle of benches/recorded.toml stays missed,
-and the miss stands in signoff/pending as settle_budget.
+Every sample met ready_time, ready_accuracy and vref_peak, and every wake
+settled within the plan's 20 µs budget (row wake_mismatch_settle of
+benches/recorded.toml). The first pass of this run, before VC's capacitor
+was made smaller, settled in up to 25.6 µs (failure note "Wake-up over the
+settling budget while the bias settled"). The highest VREF after EN is the
+final VREF in samples that do not overshoot, so its least value follows the
+spread at code 1000. That spread (σ 8.2 mV, 1.4% of 600 mV) is wider than in the first pass
+before the start-up's clamp reference became low-VT (5.6 mV). The change
+touched neither the core nor the amplifier. Mismatch values are drawn per
+device instance as the netlist is read, so a change of device type is
+expected to give the samples new draws, but this was not traced. The
+200-sample trim run (Section 4) puts σ at 1.21% at tt.
 
 4 Trim with 200 samples
 -----------------------
 
-The trim bench ran 200 mismatch samples at tt on the schematic. Two of them
-(samples 10 and 175) stopped in ngspice with a singular matrix at the
-emitter of a Q1 pnp (xq12) during the code search, so the run and its
-summary (benches/trim_record.py) ended in an error, and the row figures of
-the sign-off command were not given. Table 5 gives the figures of the 198
-samples that ran, taken from their logs by hand. The two failed samples are
-not counted and stand in signoff/pending.
+The trim bench ran 200 mismatch samples at tt on the schematic, with the
+circuits of commit e7e8564. Every sample finished, and the sign-off
+command gave the rows trim_step, trim_range, vref_trimmed and vref_spread
+over all 200, each met. In two samples (93 and 152) ngspice met a singular
+matrix at one point of a temperature sweep and recovered by gmin stepping.
+The bench keeps such a point, and fails a sample only when the stepping
+does not complete (failure note "Trim run ended on a singular matrix that
+ngspice had recovered"). Table 5 gives the summary of
+benches/trim_record.py.
 
-.. list-table:: Table 5. Trim bench, 198 of 200 samples at tt (make trim200, schematic)
+.. list-table:: Table 5. Trim bench, 200 samples at tt (make trim200, schematic)
    :header-rows: 1
 
    * - Figure
@@ -209,7 +215,7 @@ not counted and stand in signoff/pending.
    * - VREF at code 1000, least and greatest
      - 97.2% and 103.3% of 600 mV
    * - worst VREF error after trim, −40 to 85 °C, 1.62 to 1.98 V
-     - 0.84%
+     - 0.89% (sample 102)
    * - samples outside ±1.5% after trim
      - 0
    * - samples on an end code (0000 or 1111)
@@ -220,8 +226,8 @@ not counted and stand in signoff/pending.
 
 SETTLE_CYCLES is 1.5 times the worst settling time in 1 µs clock cycles,
 plus three cycles for the synchroniser. The worst settling over the
-corners (21.8 µs, sign-off run at ss_cold), the crossings (16.2 µs), the
-mismatch run (25.6 µs) and the extracted macro is 25.6 µs, so the count is
-ceil(1.5 × 25.6) + 3 = 42. READY then rises 43 to 45 µs after EN (wake
-bench, extracted macro), within the plan's 46 µs and the specification's
-50 µs.
+corners (11.3 µs, wake bench at ss_cold, extracted macro), the crossings
+(13.6 µs at ff_highrc_hot) and the mismatch run (12.2 µs) is 13.6 µs, so the
+count is ceil(1.5 × 13.6) + 3 = 24. READY then rises 25 to 27 µs after EN
+(wake bench, extracted macro), within the plan's 46 µs and the
+specification's 50 µs.

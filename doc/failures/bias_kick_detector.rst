@@ -53,5 +53,6 @@ every corner within 4 to 10 µs (wake bench, schematic), but VC then
 started far below its level, the core ran above its final current, and
 the extracted macro peaked at 789 mV at ss_cold. The same device at half
 the strength (L = 16 µm) still peaked at 651 mV at ss_cold on the
-schematic, 9 mV from the limit before extraction. Neither was kept. The
-21.7 µs stands, and SETTLE_CYCLES covers it.
+schematic, 9 mV from the limit before extraction. Neither was kept. A
+smaller capacitor on VC later met the budget (failure note "Wake-up over
+the settling budget while the bias settled").
