@@ -196,7 +196,8 @@ expected to give the samples new draws, but this was not traced. The
 -----------------------
 
 The trim bench ran 200 mismatch samples at tt on the schematic, with the
-circuits of commit e7e8564. Every sample finished, and the sign-off
+circuits of commit e7e8564 except VC's capacitor, which was still 16 by
+16 µm and takes no part in the bench's DC sweeps. Every sample finished, and the sign-off
 command gave the rows trim_step, trim_range, vref_trimmed and vref_spread
 over all 200, each met. In two samples (93 and 152) ngspice met a singular
 matrix at one point of a temperature sweep and recovered by gmin stepping.
