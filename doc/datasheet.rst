@@ -49,7 +49,7 @@ Figure 1 shows the blocks.
 
 Every figure of this datasheet names the run that made it. Unless a table
 says otherwise, it comes from the sign-off run of ``make check`` on a clean
-clone of commit 3968da7, whose circuits and layout are those of this
+clone of commit b9990cc, whose circuits and layout are those of this
 release. That run simulates the flat extraction of the whole drawn macro
 (capacitance only, wiring between the blocks included).
 
@@ -154,23 +154,23 @@ rows take the worst of 30 mismatch samples at each corner, each trimmed at
      - Limit
    * - VREF at code 1000 after wake-up
      - 603.0 mV
-     - 602.4 mV
+     - 602.3 mV
      - 601.3 mV
      - 591 to 609 mV at tt, 564 to 636 mV
    * - σ of VREF at code 1000, 30 samples
-     - 0.85%
-     - 0.86%
-     - 0.85%
+     - 1.21%
+     - 1.24%
+     - 1.18%
      - ≤ 1.5%
    * - VREF error after trim, worst of 30 samples
-     - 0.66%
-     - 0.66%
-     - 0.61%
+     - 0.83%
+     - 0.83%
+     - 0.81%
      - ≤ 1.5%
    * - Trim step, largest of 30 samples
-     - 0.787%
-     - 0.787%
-     - 0.787%
+     - 0.782%
+     - 0.783%
+     - 0.782%
      - ≤ 0.8%
    * - Trim range, smallest of 30 samples
      - 6.20%
@@ -188,28 +188,28 @@ rows take the worst of 30 mismatch samples at each corner, each trimmed at
      - −77.2 dB
      - ≤ −50 dB
    * - Supply rejection at 10 kHz (.ac)
-     - −49.1 dB
-     - −47.1 dB
-     - −50.6 dB
+     - −49.2 dB
+     - −47.0 dB
+     - −50.7 dB
      - ≤ −30 dB
    * - Supply rejection at 10 kHz, 50 mV sine (transient)
-     - −49.0 dB
+     - −49.1 dB
      - −46.9 dB
-     - −50.4 dB
+     - −50.5 dB
      - ≤ −30 dB
    * - VREF deviation, 50 mV square at 1 MHz, 1 ns edges
-     - 0.22%
-     - 0.30%
-     - 0.19%
+     - 0.24%
+     - 0.32%
+     - 0.21%
      - ≤ 1%
    * - VREF deviation, 50 mV square at 100 kHz, 1 ns edges
-     - 0.49%
-     - 0.70%
-     - 0.40%
+     - 0.53%
+     - 0.75%
+     - 0.42%
      - ≤ 1%
    * - Supply current, running
-     - 7.15 µA
-     - 5.81 µA
+     - 7.16 µA
+     - 5.86 µA
      - 8.76 µA
      - ≤ 12 µA at tt
    * - Supply current, EN low
@@ -218,32 +218,32 @@ rows take the worst of 30 mismatch samples at each corner, each trimmed at
      - 6.0 nA
      - ≤ 20 nA
    * - EN to VREF inside its 1% band, worst of six wakes
-     - 12.5 µs
-     - 21.8 µs
-     - 12.1 µs
+     - 9.6 µs
+     - 11.3 µs
+     - 10.6 µs
      -
    * - EN to READY
-     - 43.0 to 45.0 µs
-     - 44.0 to 45.0 µs
-     - 43.0 to 45.0 µs
+     - 25.0 to 27.0 µs
+     - 25.2 to 27.0 µs
+     - 26.0 to 27.0 µs
      - ≤ 50 µs
    * - VREF at READY, from its final value
-     - 0.002%
-     - 0.011%
-     - 0.0003%
+     - 0.0044%
+     - 0.023%
+     - 0.0047%
      - ≤ 1%
    * - Highest VREF after EN, every wake
-     - 605.3 mV
-     - 610.8 mV
-     - 601.5 mV
+     - 603.0 mV
+     - 605.4 mV
+     - 601.3 mV
      - ≤ 660 mV
    * - Highest VREF after a VDD ramp of 1 µs or 100 µs with EN high
-     - 604.6 mV
-     - 613.4 mV
-     - 602.4 mV
+     - 604.0 mV
+     - 606.6 mV
+     - 602.3 mV
      - ≤ 660 mV
    * - Loop phase margin
-     - 71.3°
+     - 71.2°
      - 68.3°
      - 73.5°
      - ≥ 45°
@@ -273,7 +273,7 @@ area figure.
 
 Figure 2 shows VREF against temperature at the three corners, and Figure 3
 the supply rejection against frequency. The rejection is poorest near
-200 kHz (−24.6 dB at ss_cold, −27.7 dB at tt), just above the loop's
+200 kHz (−23.8 dB at ss_cold, −27.1 dB at tt), just above the loop's
 unity-gain frequency. The square-wave rows of Table 3 cover ripple there.
 
 .. figure:: vref_temperature.png
@@ -369,37 +369,37 @@ the parameters and the agreement.
      - ss_cold
      - ff_hot
    * - DELAY_NS
-     - 2152
-     - 4060
-     - 1324
+     - 2078
+     - 3166
+     - 1341
    * - SLEW_V_PER_US
-     - 0.0727
-     - 0.0549
-     - 0.0683
+     - 0.1017
+     - 0.0958
+     - 0.0801
    * - TAU_NS
      - 841
      - 669
-     - 1020
+     - 1019
    * - BIAS_ERROR
-     - 0.46%
-     - 5.2%
+     - 0 (tail under 0.05%)
+     - 0.50%
      - 0 (tail under 0.05%)
    * - BIAS_TAU_NS
-     - 6476
-     - 4506
+     - not fitted
+     - 5089
      - not fitted
    * - EN to the 1% band, transistors
-     - 12.45 µs
-     - 21.94 µs
-     - 12.09 µs
+     - 9.59 µs
+     - 11.14 µs
+     - 10.50 µs
    * - EN to the 1% band, model
-     - 11.34 µs
-     - 21.81 µs
-     - 11.61 µs
+     - 9.39 µs
+     - 10.18 µs
+     - 10.49 µs
    * - Difference (model_agreement, ≤ 15%)
-     - 8.9%
-     - 0.6%
-     - 4.0%
+     - 2.1%
+     - 8.6%
+     - 0.1%
 
 7 Layout
 --------

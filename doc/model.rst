@@ -56,13 +56,14 @@ parameters of the wake-up.
 The term stands for the settling of the bias after a power-down. VC (the
 core's cascode gate from the self-biased generator in cascode_bias) starts
 at VDD and reaches its level through RC (about 4.5 MΩ at typical), loaded
-by the core cascodes' gates, which takes several µs. Until then the
+by its decoupling capacitor and the core cascodes' gates. Until then the
 generator's current is low and VCP (VCPA less the generator current times
 RP) sits high. The amplifier's PMOS output mirror is then short of VDS, and
-its offset moves VREF up by a few mV, which decays with the bias. This
-account rests on node waveforms of the schematic at ss_cold, which are not
-recorded with the figures below. In the model bench the tail is about ten
-times smaller at tt than at ss_cold and under 0.05% at ff_hot (Table 3).
+its offset moves VREF up, which decays with the bias. This account rests on
+node waveforms of the schematic at ss_cold, taken before VC's capacitor
+was made smaller, and these waveforms are not recorded with the figures
+below. With the smaller capacitor the tail is left at ss_cold alone, 0.13%
+at the fit's start, and stays under 0.05% at tt and ff_hot (Table 3).
 
 2 Bench
 -------
@@ -135,8 +136,8 @@ settle_error_pct = 100·|t_model − t_transistor| / t_transistor.
 ---------
 
 Table 3 gives the figures of the extracted macro, from the flat extraction
-of the drawn macro. Each column is one run of the model bench at commit
-ae36111, ``signoff sim signoff/teal_anchor.toml model --corner CORNER -j 1``.
+of the drawn macro. Each column is one corner of the model bench in the
+sign-off run of ``make check`` on a clean clone of commit b9990cc.
 
 .. list-table:: Table 3. Model bench figures (extracted macro)
    :header-rows: 1
@@ -146,72 +147,63 @@ ae36111, ``signoff sim signoff/teal_anchor.toml model --corner CORNER -j 1``.
      - ss_cold
      - ff_hot
    * - delay_ns
-     - 2152
-     - 4060
-     - 1324
+     - 2078
+     - 3166
+     - 1341
    * - slew_v_per_us
-     - 0.0727
-     - 0.0549
-     - 0.0683
+     - 0.1017
+     - 0.0958
+     - 0.0801
    * - tau_ns
      - 841
      - 669
-     - 1020
+     - 1019
    * - tau_fit_r2
      - 0.9985
      - 0.9945
      - 0.9997
    * - bias_fit_start_us
-     - 18.03
-     - 20.66
-     - 19.46
+     - 15.85
+     - 15.52
+     - 18.33
    * - bias_tail_pct (at the fit's start)
-     - 0.126
-     - 1.294
+     - 0 (under 0.05%)
+     - 0.132
      - 0 (under 0.05%)
    * - bias_tau_ns
-     - 6476
-     - 4506
+     - none
+     - 5089
      - none
    * - bias_fit_r2
-     - 0.9994
-     - 0.9989
+     - none
+     - 0.9971
      - none
    * - release_us
-     - 9.60
-     - 14.37
-     - 9.11
+     - 7.16
+     - 8.79
+     - 7.83
    * - bias_error_pct
-     - 0.465
-     - 5.227
+     - 0
+     - 0.497
      - 0
    * - t_settle_transistor_us
-     - 12.45
-     - 21.94
-     - 12.09
+     - 9.59
+     - 11.14
+     - 10.50
    * - t_settle_model_us
-     - 11.34
-     - 21.81
-     - 11.61
+     - 9.39
+     - 10.18
+     - 10.49
    * - settle_error_pct (at most 15%)
-     - 8.94
-     - 0.58
-     - 3.99
+     - 2.13
+     - 8.62
+     - 0.10
 
-At ss_cold the transistors' VREF peaks at 611.2 mV 19.3 µs after EN and
-relaxes towards 602.4 mV. It leaves the band for the last time on that
-slow tail, so the bias term sets the band entry there. The tail is not a
-single exponential. Scratch fits to the same wake_0000 give a time constant
-from 4.5 to 5.7 µs as the fit's start moves from 21 to 26 µs after EN. The model's term
-rises with TAU_NS, faster than the transistors' overshoot, and the model
-peaks at 619.1 mV 16.5 µs after EN. Both stay far below the 660 mV of the
-wake bench.
-
-At tt the transistors approach the band from below more slowly than the
-model, which enters it about 1.1 µs early. The small bias term at tt makes
-this 0.2 µs earlier than without it. At ff_hot the code 0000 tail stays
-within 0.12 mV of its final value from the fit's start, so BIAS_ERROR is
-0 there.
+At ss_cold the code 0000 wake keeps a small tail, 0.13% of its final value
+at the fit's start, which decays with about 5.1 µs. The model enters the
+band about 1.0 µs before the transistors there. At tt and ff_hot the tail
+stays within 0.05% of the final value from the fit's start, so BIAS_ERROR
+is 0, and the model enters the band 0.2 µs and 0.01 µs early.
 
 One corner of the bench takes about 29 s of CPU time on the extracted
 macro. ``make model`` runs it at tt.

@@ -83,44 +83,44 @@ corners that the row names (tt at 1.8 V and 27 °C, ss_cold at 1.62 V and
 −40 °C with high resistors and capacitors, ff_hot at 1.98 V and 85 °C with low
 ones). Every transistor figure comes from the flat extraction of the whole
 drawn macro (capacitance only, wiring between the blocks included), made by
-the sign-off run of `make check` on a clean clone of commit 3968da7. The trim
+the sign-off run of `make check` on a clean clone of commit b9990cc. The trim
 rows are the worst of 30 mismatch samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vref_trimmed | ≤ 1.5% | 0.66% | 0.66% | 0.61% | trim |
-| trim_step | ≤ 0.8% | 0.787% | 0.787% | 0.787% | trim |
+| vref_trimmed | ≤ 1.5% | 0.83% | 0.83% | 0.81% | trim |
+| trim_step | ≤ 0.8% | 0.782% | 0.783% | 0.782% | trim |
 | trim_range | ≥ 6% | 6.20% | 6.20% | 6.20% | trim |
 | tc_box (stretch 25) | ≤ 60 ppm/°C | 18.8 | 18.3 | 20.4 | tc |
 | vref_typical | 591 to 609 mV | 603.0 mV | | | wake |
-| vref_untrimmed | 564 to 636 mV | 603.0 mV | 602.4 mV | 601.3 mV | wake |
+| vref_untrimmed | 564 to 636 mV | 603.0 mV | 602.3 mV | 601.3 mV | wake |
 | psr_dc | ≤ −50 dB | −70.8 dB | −63.7 dB | −77.2 dB | psr |
-| psr_10k | ≤ −30 dB | −49.1 dB | −47.1 dB | −50.6 dB | psr |
-| psr_tran_10k | ≤ −30 dB | −49.0 dB | −46.9 dB | −50.4 dB | psr_tran |
-| ripple_1m | ≤ 1% | 0.22% | 0.30% | 0.19% | ripple |
-| idd_active | ≤ 12 µA | 7.15 µA | | | wake |
-| ready_time | ≤ 50 µs | 45.0 µs | 45.0 µs | 45.0 µs | wake |
-| ready_accuracy | ≤ 1% | 0.0020% | 0.011% | 0.0003% | wake |
+| psr_10k | ≤ −30 dB | −49.2 dB | −47.0 dB | −50.7 dB | psr |
+| psr_tran_10k | ≤ −30 dB | −49.1 dB | −46.9 dB | −50.5 dB | psr_tran |
+| ripple_1m | ≤ 1% | 0.24% | 0.32% | 0.21% | ripple |
+| idd_active | ≤ 12 µA | 7.16 µA | | | wake |
+| ready_time | ≤ 50 µs | 27.0 µs | 27.0 µs | 27.0 µs | wake |
+| ready_accuracy | ≤ 1% | 0.0044% | 0.023% | 0.0047% | wake |
 | power_on | 564 to 636 mV | 603.0 mV | 602.3 mV | 601.3 mV | power_on |
-| loop_phase_margin | ≥ 45° | 71.3° | 68.3° | 73.5° | loop |
-| model_agreement | ≤ 15% | 8.9% | 0.6% | 4.0% | model |
+| loop_phase_margin | ≥ 45° | 71.2° | 68.3° | 73.5° | loop |
+| model_agreement | ≤ 15% | 2.1% | 8.6% | 0.1% | model |
 | sequencer_bench | 0 failures | 0 | | | sequencer (Icarus, model parameters of all three corners) |
 | sequencer_reset | 0 unknown | 0 | | | sequencer (Icarus) |
 | flow_setup_slack | ≥ 0 ns | 797.6 ns | | | flow (slow and fast Liberty corners, 5% derate) |
-| flow_hold_slack | ≥ 0 ns | 0.195 ns | | | flow |
+| flow_hold_slack | ≥ 0 ns | 0.204 ns | | | flow |
 | flow_drc, flow_antenna | 0 | 0, 0 | | | flow |
 
 Table 2a gives the rows of the project's own, from the same run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| vref_spread | σ ≤ 1.5% | 0.85% | 0.86% | 0.85% | trim, 30 samples |
-| vref_peak | ≤ 660 mV | 605.3 mV | 610.8 mV | 601.5 mV | wake |
-| vref_peak_power_on | ≤ 660 mV | 604.6 mV | 613.4 mV | 602.4 mV | power_on |
-| power_on_ready_accuracy | ≤ 1% | 0.0048% | 0.030% | 0.0021% | power_on |
-| ripple_100k | ≤ 1% | 0.49% | 0.70% | 0.40% | ripple |
+| vref_spread | σ ≤ 1.5% | 1.21% | 1.24% | 1.18% | trim, 30 samples |
+| vref_peak | ≤ 660 mV | 603.0 mV | 605.4 mV | 601.3 mV | wake |
+| vref_peak_power_on | ≤ 660 mV | 604.0 mV | 606.6 mV | 602.3 mV | power_on |
+| power_on_ready_accuracy | ≤ 1% | 0.0060% | 0.043% | 0.0086% | power_on |
+| ripple_100k | ≤ 1% | 0.53% | 0.75% | 0.42% | ripple |
 | idd_off | ≤ 20 nA | 1.5 nA | 1.0 nA | 6.0 nA | wake |
-| macro_vref (drawn configuration) | 564 to 636 mV | 603.1 mV | 603.5 mV | 601.4 mV | macro_vref |
+| macro_vref (drawn configuration) | 564 to 636 mV | 603.0 mV | 602.3 mV | 601.3 mV | macro_vref |
 
 The wake bench wakes six times, once from a full power-down, then after
 power-downs of 0.3, 0.2, 1 and 10 µs and after a 20 ns EN glitch, and the
@@ -134,14 +134,14 @@ faults were caught, and both configurations ended in SIGNOFF PASS. Table
 |---|---|---|---|---|
 | loop unity-gain frequency | 101 kHz | 111 kHz | 94 kHz | loop |
 | DC loop gain | 87.7 dB | 86.8 dB | 84.0 dB | loop |
-| EN to VREF inside its 1% band, worst wake | 12.5 µs | 21.8 µs | 12.1 µs | wake |
-| supply current after settling | 7.15 µA | 5.81 µA | 8.76 µA | wake |
+| EN to VREF inside its 1% band, worst wake | 9.6 µs | 11.3 µs | 10.6 µs | wake |
+| supply current after settling | 7.16 µA | 5.86 µA | 8.76 µA | wake |
 | VREF at code 1000, 27 °C | 603.0 mV | 603.7 mV | 602.4 mV | tc |
 | temperature bow, 27 °C against the mid-range | 0.70 mV | 0.69 mV | 0.77 mV | tc |
 
 Of the schematic's figures, this release ran the psr bench at tt by hand:
-psr_dc is −70.8 dB on both, and psr_10k is −65.7 dB on the schematic
-against −49.1 dB extracted, because the extracted wiring couples VDD into
+psr_dc is −70.8 dB on both, and psr_10k is −65.3 dB on the schematic
+against −49.2 dB extracted, because the extracted wiring couples VDD into
 the taps and VG. The wake, power_on and mismatch figures on the schematic
 are in the failure notes where they led to a change.
 
