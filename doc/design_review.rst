@@ -208,9 +208,9 @@ finding.
        passes a low-current VEB replica and the copy shows branch current.
        The copy is compared with a reference of VEB over res_high_po, which
        tracks the release point, and the clamp sits at 0.53 to 0.86 of the
-       final current. The bias kick is weaker. The wake bench peaks at
-       604 mV at tt and 607 mV at ss_cold, but at ff_hot one of six wakes
-       still reaches 1017 mV (extracted macro), so the row stays open.
+       final current. The bias kick is weaker and ends on VCN (DR20).
+       The wake bench peaks at 603.0, 605.4 and 601.3 mV at tt, ss_cold
+       and ff_hot (sign-off run of commit b9990cc, extracted macro).
      - vref_peak (every wake of the wake bench, now six with a 20 ns EN
        glitch) and vref_peak_power_on, at most 660 mV at every corner.
    * - DR17
