@@ -100,12 +100,13 @@ DELAY_NS runs from EN's 50% crossing to where the line leaves 0 V. The
 model's ramp is that line.
 
 A current into VG acts as an input offset of the error amplifier, so VREF
-moves to a new value (5 to 7 mV lower over the corners) through the loop's own
-settling rather than through R3 and the load. TAU_NS is fitted by least
+moves to a new value (5.0 to 7.1 mV lower over the corners in the sign-off
+run of Section 3) through the loop's own settling rather than through R3
+and the load. TAU_NS is fitted by least
 squares to ln|VREF − final| over the tail of that step, from where the
 deviation first falls under a third of its peak to where it first falls
 under a thirtieth. A fit with r² under 0.99 fails. At ss_cold the loop
-slightly overshoots (18 µV, 0.25% of the step) and the tail bends towards
+slightly overshoots (18 µV, 0.26% of the step) and the tail bends towards
 its zero crossing, so r² is lower there than at the other corners. The
 fitted τ is the effective constant of that second-order tail, not
 1/(2π·UGF). The bias is settled during the step, so the step does not show

@@ -19,6 +19,7 @@ NMOS of the same size. The clamp's ratio rests on the match of the shift
 unit to its copies, which the change keeps, and SHIFT drops by the
 difference in threshold. xmrfs3 then keeps 177 mV at ss_cold with 1.57 V
 and 208 mV at the low-resistor cold crossing (``make headroom``,
-schematic, commit e7e8564). The wake and power_on benches at the three
-corners gave the same peaks and settling as before (schematic), and the
-ss_cold wake and power_on rows were met on the extracted macro.
+schematic, commit e7e8564). The wake and power_on benches (``signoff sim``
+with ``--schematic`` at tt, ss_cold and ff_hot) gave the same peaks and
+settling as before, and the ss_cold wake and power_on rows were met on the
+extracted macro (``signoff sim`` at ss_cold).

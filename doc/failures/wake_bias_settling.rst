@@ -24,8 +24,9 @@ Fix. xcvc became 11 by 11 µm, which halves VC's time constant to about
 and 13.6 µs at the crossings (ff_highrc_hot), and in 12.2 µs in the worst
 of 30 mismatch samples at ss_cold, with every peak at or below 621 mV
 (extracted macro, commit e7e8564). The capacitor holds VC to VDD under
-ripple, so the smaller one costs some rejection. The ripple deck's 1 MHz
-square moved VREF by up to 0.41% at the crossings (0.36% before) and its
-100 kHz square by up to 0.77% (0.68% before), both within their limits
+ripple, so the smaller one costs some rejection. In ``make crossings``
+(extracted macro) the ripple deck's 1 MHz square moved VREF by up to 0.41%
+(0.36% before) and its 100 kHz square by up to 0.77% (0.68% before), both
+within their limits
 and the 1 MHz figure within the plan's 0.5% target. SETTLE_CYCLES then
 fell from 42 to 24 and READY from 43 to 45 µs to 25 to 27 µs after EN.

@@ -139,7 +139,8 @@ faults were caught, and both configurations ended in SIGNOFF PASS. Table
 | VREF at code 1000, 27 °C | 603.0 mV | 603.7 mV | 602.4 mV | tc |
 | temperature bow, 27 °C against the mid-range | 0.70 mV | 0.69 mV | 0.77 mV | tc |
 
-Of the schematic's figures, this release ran the psr bench at tt by hand:
+Of the schematic's figures, this release ran the psr bench by hand
+(`signoff sim signoff/teal_anchor.toml psr --schematic --corner tt`):
 psr_dc is −70.8 dB on both, and psr_10k is −65.3 dB on the schematic
 against −49.2 dB extracted, because the extracted wiring couples VDD into
 the taps and VG. The wake, power_on and mismatch figures on the schematic
@@ -186,8 +187,8 @@ or ERROR:
 
 Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the pending list. Both
-configurations of this release end in SIGNOFF PASS, and the pending list
-is empty.
+configurations of this release end in SIGNOFF PASS. The pending list holds
+one item, the plan's loop bandwidth at the hot corners (Section 5).
 
 Table 4 lists the further targets. The recorded runs are too long for the
 sign-off run, and their results, misses too, are in the record of the
