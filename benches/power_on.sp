@@ -45,25 +45,20 @@ cload  VREF    0     1p
 *------------------------------------------------------------------------------
 * Wake sequencer in Icarus
 *------------------------------------------------------------------------------
-.model seq_in  adc_bridge(in_low=0.6 in_high=1.0)
-.model seq_out dac_bridge(out_low=0 out_high={vdd})
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_sequencer.vvp"]
-aseq_in  [CLK RST_N EN] [clk_d rst_n_d en_d] seq_in
-aseq     [clk_d rst_n_d en_d] [ready_d]      seq_rtl
-aseq_out [ready_d] [READY]                   seq_out
+.include sequencer_cosim.inc
 
 .tran 50n {ramp_time + settle_time}
 
 .control
 set num_threads=1
-save v(VDD) v(RST_N) v(READY) v(VREF)
+save v(VDD) v(RST_N) v(READY) v(VREF) v(EN) v(CLK)
 run
 set wr_singlescale
 set wr_vecnames
 * Steps at the EN and ramp edges can be far below 1 ps, which ten digits
 * print as equal times, so the table gets sixteen.
 set numdgt=15
-wrdata power_on.txt v(VDD) v(RST_N) v(READY) v(VREF)
+wrdata power_on.txt v(VDD) v(RST_N) v(READY) v(VREF) v(EN) v(CLK)
 .endc
 
 .end

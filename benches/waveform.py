@@ -6,6 +6,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -212,6 +213,43 @@ def ripple_figures(folder):
     }
 
 
+#------------------------------------------------------------------------------
+# Sequencer count
+#------------------------------------------------------------------------------
+
+RTL = Path(__file__).resolve().parent.parent / "rtl" / "wake_sequencer.sv"
+
+# After the clear releases, edges 1 and 2 fill the EN synchroniser, edges 3 to
+# SETTLE_CYCLES + 2 count up to SETTLE_CYCLES, and the next edge sets READY.
+SYNC_EDGES = 3
+
+
+def settle_cycles(path=None):
+    """SETTLE_CYCLES as the default of the sequencer's parameter."""
+    path = Path(path or RTL)
+    if not path.exists():
+        raise MeasureError(f"no RTL {path.name}")
+    code = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.S)
+    found = re.findall(r"\bparameter\s+(?:int\s+)?SETTLE_CYCLES\s*=\s*(\d+)\s*(?=[,)]|$)", code, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{path.name}: {len(found)} readable defaults of SETTLE_CYCLES, expected one")
+    return int(found[0])
+
+
+def ready_edges(clock_edges, release, rise, cycles, what):
+    """Rising CLK edges after the clear releases, up to READY's rise."""
+    edges = [edge for edge in clock_edges if release < edge <= rise]
+    expected = cycles + SYNC_EDGES
+    if len(edges) != expected:
+        raise MeasureError(f"READY rose {len(edges)} rising CLK edges after the release in {what}, "
+                           f"the RTL takes {expected}")
+    period = (edges[-1] - edges[0]) / (len(edges) - 1)
+    if rise - edges[-1] >= period / 2:
+        raise MeasureError(f"READY rose {1e9 * (rise - edges[-1]):.4g} ns after CLK edge {expected} in {what}, "
+                           f"more than half a period")
+    return len(edges)
+
+
 # VREF's final value of a wake is its mean over the last 3 to 1 us before
 # EN falls (or the run ends), and READY is judged against it.
 FINAL_WINDOW = (3e-6, 1e-6)
@@ -252,22 +290,28 @@ def _idle_current(time, supply, rises, falls):
 
 
 def wake_figures(folder):
-    table = read_table(Path(folder) / "wake.txt", ["v(vdd)", "v(en)", "v(ready)", "v(vref)", "i(vsupply)"])
+    table = read_table(Path(folder) / "wake.txt",
+                       ["v(vdd)", "v(en)", "v(rst_n)", "v(clk)", "v(ready)", "v(vref)", "i(vsupply)"])
     time, en, ready, vref = table["time"], table["v(en)"], table["v(ready)"], table["v(vref)"]
     supply = table["i(vsupply)"]
     half = table["v(vdd)"][0] / 2
     if half <= 0:
         raise MeasureError("VDD is not up at the start of the run")
+    cycles = settle_cycles()
 
     rises = crossings(time, en, half, rising=True)
     falls = crossings(time, en, half, rising=False)
+    resets = crossings(time, table["v(rst_n)"], half, rising=True)
+    clock = crossings(time, table["v(clk)"], half, rising=True)
     if not rises:
         raise MeasureError("EN never rose")
 
-    ready_times, errors, finals, settles, peaks = [], [], [], [], []
+    ready_times, counts, errors, finals, settles, peaks = [], [], [], [], [], []
     for number, start in enumerate(rises, start=1):
         stop = next((fall for fall in falls if fall > start), time[-1])
         rise, final, error = _ready_error(time, ready, vref, half, start, stop, f"wake {number}")
+        release = max([start] + [reset for reset in resets if reset < rise])
+        counts.append(ready_edges(clock, release, rise, cycles, f"wake {number}"))
         settled = settle_time(time, vref, final, SETTLE_BAND, start, stop - FINAL_WINDOW[1])
         ready_times.append(1e6 * (rise - start))
         errors.append(error)
@@ -279,6 +323,7 @@ def wake_figures(folder):
     active = mean(time, supply, stop - IDD_WINDOW[0], stop - IDD_WINDOW[1])
     return {
         "t_ready_us": ready_times,
+        "ready_cycles": counts,
         "vref_at_ready_err_pct": errors,
         "vref_mv": 1e3 * finals[0],
         "t_settle_us": settles,
@@ -289,21 +334,30 @@ def wake_figures(folder):
 
 
 def power_on_figures(folder):
-    table = read_table(Path(folder) / "power_on.txt", ["v(vdd)", "v(rst_n)", "v(ready)", "v(vref)"])
+    table = read_table(Path(folder) / "power_on.txt", ["v(vdd)", "v(en)", "v(rst_n)", "v(clk)", "v(ready)", "v(vref)"])
     time, ready, vref = table["time"], table["v(ready)"], table["v(vref)"]
     half = table["v(vdd)"][-1] / 2
-    release = first_crossing(time, table["v(rst_n)"], half, True, time[0])
-    if release is None:
+    cycles = settle_cycles()
+
+    resets = crossings(time, table["v(rst_n)"], half, rising=True)
+    enables = crossings(time, table["v(en)"], half, rising=True)
+    if not resets:
         raise MeasureError("RST_N never released")
+    if not enables:
+        raise MeasureError("EN never rose")
+    release = max(resets[-1], enables[-1])
     early = first_crossing(time, ready, half, True, time[0])
     if early is not None and early < release:
-        raise MeasureError("READY rose before RST_N released")
+        raise MeasureError("READY rose before RST_N and EN released the sequencer")
     rise, final, error = _ready_error(time, ready, vref, half, release, time[-1], "the power-on run")
+    count = ready_edges(crossings(time, table["v(clk)"], half, rising=True), release, rise, cycles,
+                        "the power-on run")
 
     # RST_N releases as the ramp ends, so the peak is taken from there
     return {
         "vref_mv": 1e3 * final,
         "t_ready_us": 1e6 * (rise - release),
+        "ready_cycles": count,
         "vref_at_ready_err_pct": error,
         "vref_peak_mv": 1e3 * highest(time, vref, release, time[-1]),
     }

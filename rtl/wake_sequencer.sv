@@ -9,7 +9,7 @@
 // plus three cycles for the synchroniser: ceil(1.5 * 13.6) + 3 = 24. The
 // 13.6 us is the worst wake of make crossings (ff_highrc_hot, extracted
 // macro), above the corners (11.3 us) and the 30 mismatch samples at
-// ss_cold (12.2 us). READY then rises 25 to 27 us after EN.
+// ss_cold (12.2 us). READY then rises 26 to 27 us after EN.
 module wake_sequencer #(
   parameter int SETTLE_CYCLES = 24
 ) (

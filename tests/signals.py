@@ -26,3 +26,13 @@ def write_table(folder, name, columns):
     path = Path(folder) / name
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def clock(time, period, first_rise, high):
+    # Even duty, low before the first rise. The small offset keeps a sample
+    # that lands on an edge on the high side of it.
+    values = []
+    for instant in time:
+        cycles = (instant - first_rise) / period + 1e-9
+        values.append(high if cycles >= 0 and cycles % 1 < 0.5 else 0.0)
+    return values
