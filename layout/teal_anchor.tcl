@@ -62,13 +62,18 @@ proc floorplan {} {
         set lane($net) [expr {$core_y + [lindex $::pinxy(bandgap_core,$net) 1]}]
     }
     set y $lane(VX)
-    foreach net {VG VBP VCP VCN VDD} {
+    foreach net {VBP VCP VCN VDD} {
         set y [expr {$y + 0.8}]
         set lane($net) $y
     }
     if {$y + 0.75 > $lane(VC)} {
         error "floorplan: the lanes between VX and VC run into the lane of VC"
     }
+
+    # VG's lane runs above the others between two VDD shields, so that its
+    # wiring capacitance goes to VDD and not to VX or the substrate
+    set lane(VG) [expr {$lane(EN) + 1.6}]
+    set plan(shields) [list [expr {$lane(VG) - 0.8}] [expr {$lane(VG) + 0.8}]]
 
     # The opening over the amplifier, mirrored, from its left edge
     lassign $plan(box,error_amp) x1 y1 x2 y2
@@ -255,6 +260,14 @@ proc teal_anchor {} {
             error "teal_anchor: the lane of $net reaches fewer than two blocks"
         }
         wire metal4 [expr {[lindex $xs 0] - 0.2}] $lane($net) [expr {[lindex $xs end] + 0.2}] $lane($net)
+    }
+
+    # VG's shields, tied to the start-up's VDD riser at their left end
+    set vg_right [lindex [lsort -real $reach(VG)] end]
+    lassign $start(VDD) vdd_x
+    foreach y $plan(shields) {
+        wire metal4 [expr {$vdd_x - 0.2}] $y [expr {$vg_right + 0.6}] $y
+        via3 $vdd_x $y
     }
 
     #--------------------------------------------------------------------------
