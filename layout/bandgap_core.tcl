@@ -245,7 +245,7 @@ proc bandgap_core {} {
 
     # The upper channel clears the top of the pnp array's metal2 too, which
     # stands higher than a row of short mirror fingers
-    channel upper  [expr {max($row_top + 0.8, $pnp_y + 16.7)}] {VDD VSS ENB ENBUF VG}
+    channel upper  [expr {max($row_top + 0.8, $pnp_y + 16.7)}] {VSS ENB ENBUF VDD VG}
 
     # Left to right: ports, risers, resistor array and pnp array, the
     # wires that cross the row, the enable NMOS, the PMOS well
@@ -365,6 +365,10 @@ proc bandgap_core {} {
     # The ring procedure sets the cell's bounding box to the ring's
     property FIXED_BBOX ""
     tap upper VDD $well_left [expr {$row_top - 1.0}]
+
+    # The well reaches up under the upper channel, so that VG's track there
+    # couples to VDD and not to the substrate
+    rect nwell $well_left [expr {$row_top - 1.0}] $well_right [expr {$track(upper,VG) + 0.35}]
 
     #--------------------------------------------------------------------------
     # Cascodes
