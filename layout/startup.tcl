@@ -412,8 +412,11 @@ proc startup {} {
     # takes the drains, the gates, the ring and the pnps' emitters back to
     # the column's risers over everything that the column holds.
     set cap_left [expr {$amp_left + $cap_from}]
-    channel C [expr {$top - 3.5}] {VDD KDRAIN VG REPLICA VEBREF}
-    set copy_high [expr {$track(C,VDD) - 0.8}]
+    # VG takes the top track, with VDD's below it and the rail above, away
+    # from the replica and the copies' drains
+    set channel_low [expr {$top - 3.5}]
+    channel C $channel_low {KDRAIN REPLICA VEBREF VDD VG}
+    set copy_high [expr {$channel_low - 0.8}]
     set copy_y    [expr {$copy_high - 1.2 - $copy_l / 2.0}]
     set copy_low  [expr {$copy_y - $copy_l / 2.0 - 1.2}]
     set entries {}
@@ -429,13 +432,17 @@ proc startup {} {
                 [expr {[lindex $::fet(xmk1) 0] + 0.1}] [expr {$copy_y - $copy_l / 2.0 - 0.125}]
     ring nwell [expr {$cap_left + 0.3}] $copy_low $copy_right $copy_high l
     tap C VDD [expr {$cap_left + 0.3}] [expr {$copy_high - 0.5}]
+
+    # The copies' well reaches up under channel C, so that VG's track
+    # there couples to VDD and not to the substrate
+    rect nwell [expr {$cap_left + 0.3}] [expr {$copy_high - 1.0}] $copy_right [expr {$track(C,VG) + 0.35}]
     tap C KDRAIN {*}[turnpin xmk1 top]
     tap C VG {*}[turnpin xmk$copy_units gate]
 
     # Replica and reference pnps beside them, bases tied to the collector
     # ring, emitters up to channel C
     set x [expr {$copy_right + 1.6}]
-    set y [expr {$track(C,VDD) - 0.8 - 6.7}]
+    set y [expr {$channel_low - 0.8 - 6.7}]
     foreach name {xqrep xqref} net {REPLICA VEBREF} {
         getcell $pnp child 0 0 parent [grid $x] [grid $y]
         identify $name
@@ -446,7 +453,7 @@ proc startup {} {
     if {$copy_low - 0.4 < $cap_low || $x + 0.6 > $amp_left + $cap_to} {
         error "startup: the M1 copies and the pnps do not fit in the cap over the amplifier"
     }
-    if {$track(T,REPLICA) + 0.8 > $track(C,VDD) - 0.8} {
+    if {$track(T,REPLICA) + 0.8 > $channel_low - 0.8} {
         error "startup: the column reaches [expr {$track(T,REPLICA) + 0.8}], into channel C"
     }
 
