@@ -298,9 +298,11 @@ proc error_amp {} {
 
     set edge [expr {max($nmos_right, $pair_right, $well_right) + 1.0}]
     set x $edge
+    # INP and INN each between the tail and their own side's drain, so
+    # that both inputs see the same neighbours
     foreach {net channels} {
-        DP    {low B}      DN    {low B}        TAIL  {B C}
-        INP   {low C F}    INN   {low C F}      PD    {low C D E}
+        DP    {low B}      INP   {low C F}      TAIL  {B C}
+        INN   {low C F}    DN    {low B}        PD    {low C D E}
         VG    {low E F}    ENB   {gates low C D} ENBUF {low C D}
         EN    {gates D F}  VCN   {gates F}      VBP   {D F}
         VDD   {C E F}
