@@ -299,13 +299,14 @@ proc error_amp {} {
     set edge [expr {max($nmos_right, $pair_right, $well_right) + 1.0}]
     set x $edge
     # INP and INN each between the tail and their own side's drain, so
-    # that both inputs see the same neighbours
+    # that both inputs see the same neighbours. VDD's riser runs beside
+    # VG's.
     foreach {net channels} {
         DP    {low B}      INP   {low C F}      TAIL  {B C}
         INN   {low C F}    DN    {low B}        PD    {low C D E}
-        VG    {low E F}    ENB   {gates low C D} ENBUF {low C D}
-        EN    {gates D F}  VCN   {gates F}      VBP   {D F}
-        VDD   {C E F}
+        VG    {low E F}    VDD   {C E F}        ENB   {gates low C D}
+        ENBUF {low C D}    EN    {gates D F}    VCN   {gates F}
+        VBP   {D F}
     } {
         riser $net $x $channels
         set x [expr {$x + 0.5}]
