@@ -297,3 +297,63 @@ what it found.
        gate at release would restore the margin.
      - loop_phase_margin and the printed unity-gain frequency at every
        corner, and the settling time that sets SETTLE_CYCLES.
+
+5 Review of the first release
+-----------------------------
+
+The signed-off first release was measured once more on its extracted macro,
+with decks of the review's own, for faults that the sign-off run could not
+see. Table 5 lists what it found. The findings DR23 to DR27 of the
+architecture plan's review of the brown-out flag (Section 11) belong to
+the second release and are entered with it.
+
+.. list-table:: Table 5. Findings on the first release
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR28
+     - The benches' adc_bridge had in_low = 0.6 V and in_high = 1.0 V, so
+       Icarus saw an unknown level inside each clock edge and counted some
+       edges twice. The sequencer alone, with EN rising at 5.005 µs, gave
+       READY at 25.51, 19.51 and 18.51 µs for time steps of 50, 20 and
+       5 ns, where the RTL gives 31.5 µs. The sign-off run of the first
+       release had READY 25.003 µs after EN at tt, where the count allows
+       no less than 26.2 µs, so ready_time and ready_accuracy were judged
+       on a count that the RTL never makes.
+     - serious
+     - One include for every deck that runs the sequencer in d_cosim, with
+       one threshold at half the supply. The wake and power_on post script
+       fails unless READY rises within half a period after exactly
+       SETTLE_CYCLES + 3 rising CLK edges from the last rise of RST_N and
+       EN (failure note "Sequencer clock edges counted twice in d_cosim").
+     - The count check in every wake of the wake bench and in power_on at
+       every corner, with its tests (right count, a cycle early, a cycle
+       late, no edge, a missing column, a garbled count), and a test that
+       runs the sequencer alone through the same include at 50, 20 and
+       5 ns steps.
+   * - DR29
+     - psr_10k was −65.3, −60.3 and −69.0 dB on the schematic at tt,
+       ss_cold and ff_hot, and −49.2, −47.0 and −50.7 dB extracted. In
+       copies of the extracted tt netlist, removing every wiring
+       capacitance of the taps, VX, Y and the R1/R2 chains left −49.3 dB,
+       while removing VG's 54 capacitances to nets other than VDD
+       (129.8 fF) gave −63.9 dB. The largest were VSS 46.9 fF and VX
+       12.1 fF (metal4 lanes 0.4 µm apart for 123 µm). The INN riser ran
+       0.5 µm from the PD riser (6.5 fF), which INP did not see.
+     - serious
+     - VG's lane between two VDD shields and away from VX, VDD's tracks
+       and risers beside VG's in the core, the start-up and the
+       amplifier, the core's and the copies' wells under VG's tracks, and
+       INP and INN between the tail and their own drains (failure note
+       "VG's wiring capacitance on the supply-rejection path"). psr_10k
+       reached −52.6, −50.1 and −54.3 dB extracted. VG's own routes
+       inside the start-up and the amplifier still give it about 42 fF to
+       VSS.
+     - psr_10k_drawn (at most −55 dB at every corner on the extracted
+       macro), in the pending list with these figures after three
+       recorded attempts, and psr_10k, ripple_1m and ripple_100k.
