@@ -514,6 +514,23 @@ proc startup {} {
     foreach name [lsort -unique [lmap key [array names track] {lindex [split $key ,] 0}]] {
         tracks $name
     }
+
+    # Metal1 under VG's riser, tied to VDD's riser beside it in the first
+    # gap between the tracks, so that the riser's fringe lands on VDD and
+    # not on the substrate. No metal1 of the column lies there.
+    lassign [span VG $::lane(VG) $::lane(VG)] low high
+    rect metal1 [expr {$port(VDD) - 0.1}] [expr {$low - 0.5}] \
+                [expr {$port(VG) + 0.55}] [expr {min($high, $channel_low) - 1.0}]
+    set levels [lsort -real [lmap key [array names track] {set track($key)}]]
+    foreach below $levels above [lrange $levels 1 end] {
+        if {$below > $low && $above ne "" && $above - $below >= 1.6} {
+            set y [expr {($below + $above) / 2.0}]
+            via2 $port(VDD) $y
+            via  $port(VDD) $y
+            break
+        }
+    }
+
     set index 1
     foreach net $ports {
         pin $net metal3 $port($net) $::lane($net) $index
