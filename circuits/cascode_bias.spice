@@ -94,7 +94,7 @@ xrp10  RP9    VCP    VDD          sky130_fd_pr__res_high_po   w=0.35 l=250
 *------------------------------------------------------------------------------
 * Cascode gate decoupling
 *------------------------------------------------------------------------------
-xcvc   VC     VDD                 sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                         $ with RC, 1.1 us, so VC settles early in a wake
+xcvc   VC     VDD                 sky130_fd_pr__cap_mim_m3_1  w=11   l=11                                         $ VC takes 93% of a VDD edge at once, the rest in 9 us
 xcvcp  VCP    VDD                 sky130_fd_pr__cap_mim_m3_1  w=10   l=10                                         $ holds VCP to VDD against VG
 xcvcn  VCN    VSS                 sky130_fd_pr__cap_mim_m3_1  w=10   l=10                                         $ holds VCN to VSS against VG
 
