@@ -357,3 +357,47 @@ the second release and are entered with it.
      - psr_10k_drawn (at most −55 dB at every corner on the extracted
        macro), in the pending list with these figures after three
        recorded attempts, and psr_10k, ripple_1m and ripple_100k.
+   * - DR30
+     - The comment beside xcvc claimed that VC settles with RC in about
+       1.1 µs. VC follows a VDD edge only in part and settles with about
+       9 µs.
+     - minor
+     - The comment now gives the figure measured on the schematic at tt:
+       93% of a 50 mV, 1 ns VDD edge at once and within 1% after 9 µs.
+       The tail of about 5.7 µs is shared by VBP and VCN, so the
+       generator sets it, not the capacitor. The failure note on the
+       bias's settling is corrected to match.
+     - A scratch transient of the schematic at tt, recorded in the
+       failure note "Loop unity-gain frequency under 100 kHz at the hot
+       corners"; the wake settling of every corner in the sign-off run.
+   * - DR31
+     - The loop's unity-gain frequency fell to 99.2 kHz at ss with high
+       resistors and capacitors, 85 °C and 1.62 V, beside 94 kHz at
+       ff_hot and 79 kHz at ff_highrc_hot, against the plan's 100 kHz.
+     - minor
+     - Three attempts on the schematic. More tail current within the
+       3 µA budget reached 89 kHz at ff_highrc_hot, one copy finger kept
+       the start-up from releasing, and switching the start-up's copy of
+       M1 off VG after release met 105.6 kHz and 63.4° everywhere. The
+       third is not drawn, because the second release's floor on VG keeps
+       a replica of M1 on VG while EN is high.
+     - The loop bench at every corner (phase margin at least 60° in the
+       sign-off run), and the plan's figure in the pending list with the
+       attempts (failure note "Loop unity-gain frequency under 100 kHz at
+       the hot corners").
+   * - DR32
+     - The layout was one Tcl file of 2,500 lines for six cells, which a
+       layout engineer would not keep.
+     - minor
+     - One file a cell in layout/, a short top file that sources them,
+       places the blocks and wires the top, and layout/common.tcl with
+       the procedures that the cells share. The split was made with no
+       change of shape. make layout before and after gave .mag files and
+       a LEF equal but for their time stamps, and a KLayout XOR of each
+       cell's GDS, layer by layer on the flattened cell with its texts,
+       found 0 differing shapes in all six cells (bandgap_core 26,642
+       shapes, error_amp 14,093, cascode_bias 8,517, startup 10,758,
+       trim_array 7,604, teal_anchor 67,797). VG's route was redrawn in
+       the new files afterwards (DR29).
+     - DRC, LVS and the LEF check of all six cells in the analog
+       configuration's sign-off run.

@@ -139,17 +139,25 @@ attempt 2 comes from the operating point, since its wake failed.
      - 7.46 µA
      - 7.16 µA
 
-Fix. Attempt 3 is kept. It meets 100 kHz and 60° at every corner of
-Table 2 on the schematic, with the amplifier's current unchanged. More
-tail current was not added on top, because a scratch loop run of
-attempt 3 with 20 tail units left 61.0° at ss_cold_1v98. The extraction
-now costs 3% to 4% of the unity-gain frequency and 1.3° to 1.8° of phase
-margin (Section 2 of the README against Table 1), so the drawn macro
-can be expected near 102 kHz at ff_highrc_hot and 61.5° at ss_cold_1v98.
-Both margins are thin, and only the extraction will confirm them.
+Outcome. Attempt 3 meets 100 kHz and 60° at every corner of Table 2 on
+the schematic, with the amplifier's current unchanged, but it is not taken
+into the product. The second release puts a floor on VG that must hold
+whenever EN is high (architecture plan, Section 11.3), and a replica of M1
+from the clamp's flat 1/R reference is its natural form, so the copy would
+return to VG while the macro runs. The choice between that floor and a
+switched copy belongs to the start-up's redesign for the second release,
+and the loop's figure stays in the pending list with the three attempts
+recorded here. The settling that the 100 kHz serves is met without it.
 
-Table 3 compares the other rows at the corners that the change could
-move, before and after attempt 3 (schematic, ``signoff sim
+More tail current was not added on top of attempt 3, because a scratch
+loop run of attempt 3 with 20 tail units left 61.0° at ss_cold_1v98. The
+extraction costs 3% to 4% of the unity-gain frequency and 1.3° to 1.8° of
+phase margin (Section 2 of the README against Table 1), so a drawn
+attempt 3 can be expected near 102 kHz at ff_highrc_hot and 61.5° at
+ss_cold_1v98. Both margins are thin.
+
+Table 3 compares the other rows at the corners that attempt 3 could
+move, before and after it (schematic, ``signoff sim
 signoff/teal_anchor.toml BENCH --corner CORNER --schematic -j 1``, and
 the crossings through the scratch configuration with ``--samples 0``).
 The wake figures are the worst of the six wakes.
@@ -231,9 +239,7 @@ switch's leakage can explain. The three new devices appear to change the
 mismatch draws, so the two spreads compare different draws of the same
 statistics.
 
-The layout has not followed yet. In the startup cell the gates of xmk1 to
-xmk4 move from VG to KGATE, and three devices are added: xmkgn
-(nfet_01v8_lvt, 4/0.5 µm, KGATE to VG, gate HOLD), xmkgp (pfet_01v8_lvt,
-4/1 µm, KGATE to VG, gate HOLDB) and xmkgu (pfet_01v8, 0.42/1 µm, KGATE
-to VDD, gate EN). Until then LVS of the drawn macro fails against the
-schematic, and the extracted figures keep the copy on VG.
+Drawing attempt 3 would move the gates of xmk1 to xmk4 in the startup
+cell from VG to KGATE and add three devices: xmkgn (nfet_01v8_lvt,
+4/0.5 µm, KGATE to VG, gate HOLD), xmkgp (pfet_01v8_lvt, 4/1 µm, KGATE to
+VG, gate HOLDB) and xmkgu (pfet_01v8, 0.42/1 µm, KGATE to VDD, gate EN).

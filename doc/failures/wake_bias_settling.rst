@@ -19,8 +19,11 @@ tried before and not kept (same note), because VC then started far below
 its level and the macro peaked at 789 mV (extracted) and 651 mV
 (schematic, weaker kick) at ss_cold.
 
-Fix. xcvc became 11 by 11 µm, which halves VC's time constant to about
-1.1 µs. The wake bench then settled within 11.3 µs at the three corners
+Fix. xcvc became 11 by 11 µm, which was expected to halve VC's time
+constant to about 1.1 µs. A later measurement of the schematic at tt
+found otherwise: VC takes 93% of a VDD edge at once and settles to 1% in
+9 µs, a tail of about 5.7 µs that VBP and VCN share, so the generator
+itself and not the capacitor sets it. The wake bench then settled within 11.3 µs at the three corners
 and 13.6 µs at the crossings (ff_highrc_hot), and in 12.2 µs in the worst
 of 30 mismatch samples at ss_cold, with every peak at or below 621 mV
 (extracted macro, commit e7e8564). The capacitor holds VC to VDD under
