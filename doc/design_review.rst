@@ -367,9 +367,9 @@ the second release and are entered with it.
        The tail of about 5.7 µs is shared by VBP and VCN, so the
        generator sets it, not the capacitor. The failure note on the
        bias's settling is corrected to match.
-     - A scratch transient of the schematic at tt, recorded in the
-       failure note "Loop unity-gain frequency under 100 kHz at the hot
-       corners"; the wake settling of every corner in the sign-off run.
+     - A scratch transient of the schematic at tt with a 50 mV, 1 ns
+       step on VDD, recorded in the failure note on the bias's slow
+       settling; the wake settling of every corner in the sign-off run.
    * - DR31
      - The loop's unity-gain frequency fell to 99.2 kHz at ss with high
        resistors and capacitors, 85 °C and 1.62 V, beside 94 kHz at
