@@ -351,8 +351,8 @@ the second release and are entered with it.
        amplifier, the core's and the copies' wells under VG's tracks, and
        INP and INN between the tail and their own drains (failure note
        "VG's wiring capacitance on the supply-rejection path"). psr_10k
-       reached −52.6, −50.1 and −54.3 dB extracted. VG's own routes
-       inside the start-up and the amplifier still give it about 42 fF to
+       reached −52.9, −50.3 and −54.6 dB extracted. VG's own routes
+       inside the start-up and the amplifier still give it about 40 fF to
        VSS.
      - psr_10k_drawn (at most −55 dB at every corner on the extracted
        macro), in the pending list with these figures after three

@@ -21,7 +21,7 @@ folders in which those capacitors were moved onto VDD gave −63.9 dB at tt
 and −58.4 dB at ss_cold, so VG's wiring alone explains the loss. The INN
 riser also ran 0.5 µm beside the amplifier's PD riser, which INP did not.
 
-Fix. Five changes to the drawing, each measured with the psr bench on the
+Fix. Six changes to the drawing, each measured with the psr bench on the
 extracted macro (``signoff sim signoff/teal_anchor.toml psr --corner C``):
 
 1. VG's lane in the top cell runs above the others, between two metal4
@@ -34,6 +34,7 @@ extracted macro (``signoff sim signoff/teal_anchor.toml psr --corner C``):
 4. In the amplifier's riser column INP and INN each lie between the tail
    and their own side's drain.
 5. VDD's riser runs beside VG's in the amplifier, in place of ENB's.
+6. A metal1 strip tied to VDD lies under the start-up's VG riser.
 
 Table 1 gives psr_10k after each step.
 
@@ -68,11 +69,23 @@ Table 1 gives psr_10k after each step.
      - −52.6
      - −50.1
      - −54.3
+   * - Steps 1 to 6
+     - −52.9
+     - −50.3
+     - −54.6
 
-VG still carries about 98 fF to nets other than VDD, 42 fF of it to VSS,
-on the start-up's riser, the amplifier's riser and lower channel, and the
-core's drop to its lane. Moving all 42 fF onto VDD in a copy of the
-ss_cold run folder gave −56.2 dB, so the project's row of −55 dB at every
-corner needs about four fifths of it shielded, which means VG's routes
-inside the start-up and the amplifier drawn again over VDD. The row stands
-in the pending list with these figures.
+VG still carries about 97 fF to nets other than VDD, 40 fF of it to VSS.
+Cutting single wires out of copies of the extracted layout and extracting
+them again placed most of the 40 fF on the start-up's VG riser and lower
+tracks (about 12 fF), its top track (about 5 fF), the amplifier's VG
+riser and lower channel (about 7 fF) and the core's VG track over its
+PMOS well (about 10 fF, whose upward fringe meets the substrate past the
+cell's top edge). Moving all of VG's capacitance to VSS onto VDD in a
+copy of the ss_cold run folder gave −56.2 dB, and moving every one of
+VG's capacitances to nets other than VDD gave −58.6 dB, so the row of
+−55 dB at every corner needs about four fifths of the rest shielded,
+which means VG's routes inside the start-up and the amplifier drawn
+again over VDD. Two further tries were not kept: a metal3 plane tied to
+VDD under the top cell's shields gained 0.1 dB, and VDD's track above
+VG's in the core put the CC landing too close to the plates (capm.11).
+The row stands in the pending list with these figures.
