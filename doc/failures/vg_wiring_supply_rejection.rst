@@ -75,12 +75,11 @@ Table 1 gives psr_10k after each step.
      - −54.6
 
 VG still carries about 97 fF to nets other than VDD, 40 fF of it to VSS.
-Cutting single wires out of copies of the extracted layout and extracting
-them again placed most of the 40 fF on the start-up's VG riser and lower
-tracks (about 12 fF), its top track (about 5 fF), the amplifier's VG
-riser and lower channel (about 7 fF) and the core's VG track over its
-PMOS well (about 10 fF, whose upward fringe meets the substrate past the
-cell's top edge). Moving all of VG's capacitance to VSS onto VDD in a
+Before the sixth step, cutting single wires out of copies of the flat
+layout and extracting them again placed most of the 42 fF then left on
+the start-up's VG riser and lower tracks (about 12 fF), its top track
+(about 5 fF), the amplifier's VG riser and lower channel (about 7 fF), and
+the core's VG track, gates and risers (about 10 fF, not traced further). Moving all of VG's capacitance to VSS onto VDD in a
 copy of the ss_cold run folder gave −56.2 dB, and moving every one of
 VG's capacitances to nets other than VDD gave −58.6 dB, so the row of
 −55 dB at every corner needs about four fifths of the rest shielded,
