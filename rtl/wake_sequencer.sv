@@ -6,10 +6,10 @@
 `timescale 1ns / 1ps
 
 // SETTLE_CYCLES is 1.5 times the worst settling time in 1 us clock cycles,
-// plus three cycles for the synchroniser: ceil(1.5 * 13.6) + 3 = 24. The
-// 13.6 us is the worst wake of make crossings (ff_highrc_hot, extracted
-// macro), above the corners (11.3 us) and the 30 mismatch samples at
-// ss_cold (12.2 us). READY then rises 26 to 27 us after EN.
+// plus three cycles for the synchroniser: ceil(1.5 * 13.6) + 3 = 24, from
+// the worst wake of make crossings (ff_highrc_hot, extracted macro). READY
+// rises on the SETTLE_CYCLES + 3 = 27th clock edge after the clear
+// releases, 26 to 27 us after EN, so the synchroniser is counted twice.
 module wake_sequencer #(
   parameter int SETTLE_CYCLES = 24
 ) (
