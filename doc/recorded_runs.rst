@@ -34,11 +34,13 @@ misses too. Table 1 lists them.
        --samples 200``, then benches/trim_record.py
      - schematic
 
-The crossings and the mismatch run were made on commit 3d19ec1, whose
-circuits, layout and SETTLE_CYCLES of 24 are those of this release. The
-count was set from a first pass of both runs on commit e7e8564, with the
-count of 42 before it (Section 5). Settling times and peaks were the same
-in both passes, because they do not depend on the count.
+The crossings were made on commit 9e04675 and the mismatch run on commit
+57cd887, which differ in documents and a comment of the RTL only, with the
+sequencer's bridges at one threshold, READY checked against the RTL's edge
+count, and VG's route shielded (failure notes "Sequencer clock edges
+counted twice in d_cosim" and "VG's wiring capacitance on the
+supply-rejection path"). The count of 24 was set from the runs on commit
+3d19ec1 (Section 5), whose settling times these runs repeat.
 
 2 Crossings
 -----------
@@ -75,11 +77,16 @@ them.
      - 85 °C
      - high
 
-Every row was met at every crossing. No block stopped working or needed a
-repair. Table 3 gives the worst figure of each row over the four crossings.
-The trim rows there are taken on nominal devices (``--samples 0``), as
-rows of benches/recorded.toml named crossing_trim_step, crossing_trim_range
-and crossing_vref_trimmed.
+Every row of the specification and every earlier row of the project's
+own was met at every crossing. The project's row psr_10k_drawn (at most
+−55 dB on the extracted macro), which stands in the pending list, was
+missed at all four, from −53.9 dB (ff_hot_1v62) to −51.5 dB
+(ss_cold_1v98), so the target ends with the sign-off command's error
+after its table. No block stopped working or needed a repair. Table 3
+gives the worst figure of each row over the four crossings. The trim rows
+there are taken on nominal devices (``--samples 0``), as rows of
+benches/recorded.toml named crossing_trim_step, crossing_trim_range and
+crossing_vref_trimmed.
 
 .. list-table:: Table 3. Worst figure over the crossings (make crossings, extracted)
    :header-rows: 1
@@ -98,23 +105,27 @@ and crossing_vref_trimmed.
      - ss_lowrc_cold
    * - psr_10k
      - ≤ −30 dB
-     - −47.8 dB
+     - −51.5 dB
      - ss_cold_1v98
    * - ripple_1m
      - ≤ 1%
-     - 0.41%
+     - 0.36%
      - ss_lowrc_cold
    * - ripple_100k
      - ≤ 1%
-     - 0.77%
+     - 0.62%
      - ss_lowrc_cold
    * - loop_phase_margin
      - ≥ 45°
      - 67.3°
      - ss_cold_1v98
+   * - ready_time
+     - ≤ 50 µs
+     - 27.0 µs (27 clock edges after EN at every wake)
+     - ss_lowrc_cold
    * - ready_accuracy
      - ≤ 1%
-     - 0.0078%
+     - 0.0062%
      - ss_cold_1v98
    * - vref_peak
      - ≤ 660 mV
@@ -122,12 +133,16 @@ and crossing_vref_trimmed.
      - ss_lowrc_cold
    * - vref_peak_power_on
      - ≤ 660 mV
-     - 604.0 mV
+     - 603.7 mV
      - ss_lowrc_cold, 100 µs ramp
    * - power_on_ready_accuracy
      - ≤ 1%
      - 0.017%
      - ff_highrc_hot, 1 µs ramp
+   * - psr_10k_drawn (pending)
+     - ≤ −55 dB
+     - −51.5 dB, missed at all four
+     - ss_cold_1v98
    * - idd_off
      - ≤ 20 nA
      - 5.9 nA
@@ -146,8 +161,11 @@ and crossing_vref_trimmed.
      - ff_hot_1v62
 
 The loop's unity-gain frequency ranged from 79 kHz (ff_highrc_hot) to
-134 kHz (ss_lowrc_cold), and the worst settling time of a wake was
-13.6 µs (ff_highrc_hot).
+134 kHz (ss_lowrc_cold), with 91 kHz at ff_hot_1v62, and the worst
+settling time of a wake was 13.6 µs (ff_highrc_hot). Against the runs on
+commit 3d19ec1, the worst psr_10k rose from −47.8 to −51.5 dB, the worst
+ripple_1m fell from 0.41% to 0.36% and the worst ripple_100k from 0.77%
+to 0.62%.
 
 3 Wake-up with mismatch
 -----------------------
@@ -168,8 +186,12 @@ Table 4 gives the figures over all samples and wakes.
      - 0.87 µs
    * - VREF at READY, from its final value
      - 0.00002%
-     - 0.050% (sample 5)
-     - 0.011%
+     - 0.041% (sample 5)
+     - 0.010%
+   * - EN to READY
+     - 26.2 µs
+     - 27.0 µs
+     - 0.32 µs
    * - highest VREF after EN
      - 584.5 mV
      - 620.8 mV (sample 17)
@@ -177,10 +199,11 @@ Table 4 gives the figures over all samples and wakes.
    * - VREF at code 1000
      - 583.8 mV
      - 618.6 mV
-     - 8.2 mV
+     - 8.1 mV
 
-Every sample met ready_time, ready_accuracy and vref_peak, and every wake
-settled within the plan's 20 µs budget (row wake_mismatch_settle of
+Every sample met ready_time, ready_accuracy and vref_peak, READY rose on
+the 27th clock edge after EN in all 180 wakes, and every wake settled
+within the plan's 20 µs budget (row wake_mismatch_settle of
 benches/recorded.toml). The first pass of this run, before VC's capacitor
 was made smaller, settled in up to 25.6 µs (failure note "Wake-up over the
 settling budget while the bias settled"). The highest VREF after EN is the
@@ -229,6 +252,13 @@ SETTLE_CYCLES is 1.5 times the worst settling time in 1 µs clock cycles,
 plus three cycles for the synchroniser. The worst settling over the
 corners (11.3 µs, wake bench at ss_cold, extracted macro), the crossings
 (13.6 µs at ff_highrc_hot) and the mismatch run (12.2 µs) is 13.6 µs, so the
-count is ceil(1.5 × 13.6) + 3 = 24. READY then rises 25 to 27 µs after EN
-(wake bench, extracted macro), within the plan's 46 µs and the
-specification's 50 µs.
+count is ceil(1.5 × 13.6) + 3 = 24. The RTL raises READY on the
+SETTLE_CYCLES + 3 = 27th rising clock edge after EN, because its
+synchroniser takes two edges and its compare one, so the rule's three
+synchroniser cycles are counted twice. READY then rises 26.2 to 27.0 µs
+after EN (wake bench at every corner and crossing and in every mismatch
+sample, extracted macro), 12.6 µs or more after the worst settling, within
+the plan's 46 µs and the specification's 50 µs. Before the bridges had
+one threshold, the benches counted some clock edges twice, and READY was
+measured as early as 25.0 µs (failure note "Sequencer clock edges counted
+twice in d_cosim").
