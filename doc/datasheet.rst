@@ -49,7 +49,7 @@ Figure 1 shows the blocks.
 
 Every figure of this datasheet names the run that made it. Unless a table
 says otherwise, it comes from the sign-off run of ``make check`` on a clean
-clone of commit b9990cc, whose circuits and layout are those of this
+clone of commit 2ae0637, whose circuits and layout are those of this
 release. That run simulates the flat extraction of the whole drawn macro
 (capacitance only, wiring between the blocks included).
 
@@ -188,24 +188,24 @@ rows take the worst of 30 mismatch samples at each corner, each trimmed at
      - −77.2 dB
      - ≤ −50 dB
    * - Supply rejection at 10 kHz (.ac)
-     - −49.2 dB
-     - −47.0 dB
-     - −50.7 dB
+     - −52.9 dB
+     - −50.3 dB
+     - −54.6 dB
      - ≤ −30 dB
    * - Supply rejection at 10 kHz, 50 mV sine (transient)
-     - −49.1 dB
-     - −46.9 dB
-     - −50.5 dB
+     - −52.6 dB
+     - −50.1 dB
+     - −54.6 dB
      - ≤ −30 dB
    * - VREF deviation, 50 mV square at 1 MHz, 1 ns edges
-     - 0.24%
-     - 0.32%
-     - 0.21%
+     - 0.20%
+     - 0.27%
+     - 0.17%
      - ≤ 1%
    * - VREF deviation, 50 mV square at 100 kHz, 1 ns edges
-     - 0.53%
-     - 0.75%
-     - 0.42%
+     - 0.40%
+     - 0.58%
+     - 0.32%
      - ≤ 1%
    * - Supply current, running
      - 7.16 µA
@@ -223,14 +223,14 @@ rows take the worst of 30 mismatch samples at each corner, each trimmed at
      - 10.6 µs
      -
    * - EN to READY
-     - 25.0 to 27.0 µs
-     - 25.2 to 27.0 µs
-     - 26.0 to 27.0 µs
+     - 26.2 to 27.0 µs
+     - 26.2 to 27.0 µs
+     - 26.2 to 27.0 µs
      - ≤ 50 µs
    * - VREF at READY, from its final value
+     - 0.0035%
+     - 0.020%
      - 0.0044%
-     - 0.023%
-     - 0.0047%
      - ≤ 1%
    * - Highest VREF after EN, every wake
      - 603.0 mV
@@ -238,13 +238,13 @@ rows take the worst of 30 mismatch samples at each corner, each trimmed at
      - 601.3 mV
      - ≤ 660 mV
    * - Highest VREF after a VDD ramp of 1 µs or 100 µs with EN high
-     - 604.0 mV
-     - 606.6 mV
-     - 602.3 mV
+     - 603.7 mV
+     - 606.2 mV
+     - 602.0 mV
      - ≤ 660 mV
    * - Loop phase margin
-     - 71.2°
-     - 68.3°
+     - 71.3°
+     - 68.4°
      - 73.5°
      - ≥ 45°
    * - Loop unity-gain frequency
@@ -266,14 +266,13 @@ rows take the worst of 30 mismatch samples at each corner, each trimmed at
 The wake bench wakes the macro six times: once from a full power-down,
 then after power-downs of 0.3, 0.2, 1 and 10 µs and after a 20 ns EN
 glitch. The noise rows are estimates from .noise on the extracted macro
-(``make noise`` on the circuits of this release, not part of the sign-off
-run), since ngspice's devices are silent in a transient. The
+(``make noise`` on commit 2ae0637, not part of the sign-off run), since ngspice's devices are silent in a transient. The
 drawn macro measures 75,722 µm² (0.0757 mm²), by the analog configuration's
 area figure.
 
 Figure 2 shows VREF against temperature at the three corners, and Figure 3
 the supply rejection against frequency. The rejection is poorest near
-200 kHz (−23.8 dB at ss_cold, −27.1 dB at tt), just above the loop's
+220 kHz (−26.0 dB at ss_cold, −29.6 dB at tt), just above the loop's
 unity-gain frequency. The square-wave rows of Table 3 cover ripple there.
 
 .. figure:: vref_temperature.png
@@ -299,10 +298,13 @@ the specification's band for the untrimmed typical value shaded.
 
 When EN rises, the bias starts, the start-up clamps VG and releases once the
 pnps conduct, and the loop settles. The sequencer synchronises EN with two
-flops and counts SETTLE_CYCLES = 24 cycles of CLK, then raises READY. The
-count is 1.5 times the worst settling time found (13.6 µs, ff with high
-resistors and capacitors at 85 °C and 1.98 V, ``make crossings``), plus
-three cycles for the synchroniser. Figure 5 shows the first wake of the
+flops and counts SETTLE_CYCLES = 24 cycles of CLK, then raises READY on the
+27th rising edge of CLK after the last rise of EN and RST_N. The count is
+1.5 times the worst settling time found (13.6 µs, ff with high resistors
+and capacitors at 85 °C and 1.98 V, ``make crossings``), plus three
+cycles for the synchroniser, so READY comes at least 12.6 µs after the
+worst settling. The benches that run the sequencer in ngspice check every
+READY edge against that count. Figure 5 shows the first wake of the
 wake bench at the three corners.
 
 .. figure:: wake_ready.png
@@ -319,7 +321,7 @@ Table 4 gives the timing of the logic pins.
      - Value
      - Condition
    * - EN high to READY high
-     - 25 to 27 µs (27 CLK edges)
+     - 26.2 to 27.0 µs (27th CLK edge)
      - 1 MHz CLK, every corner
    * - EN low to READY low
      - asynchronous, no clock edge needed
@@ -369,47 +371,50 @@ the parameters and the agreement.
      - ss_cold
      - ff_hot
    * - DELAY_NS
-     - 2078
-     - 3166
-     - 1341
+     - 2077
+     - 3168
+     - 1337
    * - SLEW_V_PER_US
-     - 0.1017
-     - 0.0958
-     - 0.0801
+     - 0.1018
+     - 0.0959
+     - 0.0800
    * - TAU_NS
-     - 841
-     - 669
+     - 839
+     - 667
      - 1019
    * - BIAS_ERROR
      - 0 (tail under 0.05%)
-     - 0.50%
+     - 0.52%
      - 0 (tail under 0.05%)
    * - BIAS_TAU_NS
      - not fitted
-     - 5089
+     - 5069
      - not fitted
    * - EN to the 1% band, transistors
-     - 9.59 µs
+     - 9.58 µs
      - 11.14 µs
      - 10.50 µs
    * - EN to the 1% band, model
-     - 9.39 µs
-     - 10.18 µs
+     - 9.38 µs
+     - 10.17 µs
      - 10.49 µs
    * - Difference (model_agreement, ≤ 15%)
      - 2.1%
-     - 8.6%
+     - 8.7%
      - 0.1%
 
 7 Layout
 --------
 
-The macro is drawn in Magic from one Tcl script with the kit's own device
-generators, each block as its own cell. The nine pnps form a 3×3 array with
+The macro is drawn in Magic with the kit's own device generators, from
+one Tcl file for each block's cell and one for the top. The nine pnps form a 3×3 array with
 Q2 in the centre inside one guard ring, R1, R2a and R2b of both sides are
 interdigitated in one array with dummies at both ends, the core mirrors
 and their cascodes form one common-centroid row with dummies, and the
-amplifier's input pair and loads are cross-coupled. Every cell passes the
+amplifier's input pair and loads are cross-coupled. VG's lane in the top
+cell runs between two metal4 VDD shields, and VDD's tracks and risers run
+beside VG's inside the blocks, so that VG's wiring couples to VDD rather
+than to the substrate or to VX. Every cell passes the
 kit's KLayout deck, Magic's full rules and LVS in the sign-off run of the
 analog configuration. A LEF abstract, written by Magic from the drawn top
 cell, gives the macro's size (557.6 µm by 135.8 µm), its pins (VDD and VSS

@@ -138,7 +138,7 @@ settle_error_pct = 100·|t_model − t_transistor| / t_transistor.
 
 Table 3 gives the figures of the extracted macro, from the flat extraction
 of the drawn macro. Each column is one corner of the model bench in the
-sign-off run of ``make check`` on a clean clone of commit b9990cc.
+sign-off run of ``make check`` on a clean clone of commit 2ae0637.
 
 .. list-table:: Table 3. Model bench figures (extracted macro)
    :header-rows: 1
@@ -148,59 +148,59 @@ sign-off run of ``make check`` on a clean clone of commit b9990cc.
      - ss_cold
      - ff_hot
    * - delay_ns
-     - 2078
-     - 3166
-     - 1341
+     - 2077
+     - 3168
+     - 1337
    * - slew_v_per_us
-     - 0.1017
-     - 0.0958
-     - 0.0801
+     - 0.1018
+     - 0.0959
+     - 0.0800
    * - tau_ns
-     - 841
-     - 669
+     - 839
+     - 667
      - 1019
    * - tau_fit_r2
-     - 0.9985
-     - 0.9945
+     - 0.9984
+     - 0.9944
      - 0.9997
    * - bias_fit_start_us
-     - 15.85
-     - 15.52
-     - 18.33
+     - 15.81
+     - 15.50
+     - 18.29
    * - bias_tail_pct (at the fit's start)
      - 0 (under 0.05%)
-     - 0.132
+     - 0.139
      - 0 (under 0.05%)
    * - bias_tau_ns
      - none
-     - 5089
+     - 5069
      - none
    * - bias_fit_r2
      - none
-     - 0.9971
+     - 0.9970
      - none
    * - release_us
      - 7.16
-     - 8.79
+     - 8.78
      - 7.83
    * - bias_error_pct
      - 0
-     - 0.497
+     - 0.522
      - 0
    * - t_settle_transistor_us
-     - 9.59
+     - 9.58
      - 11.14
      - 10.50
    * - t_settle_model_us
-     - 9.39
-     - 10.18
+     - 9.38
+     - 10.17
      - 10.49
    * - settle_error_pct (at most 15%)
-     - 2.13
-     - 8.62
-     - 0.10
+     - 2.08
+     - 8.74
+     - 0.12
 
-At ss_cold the code 0000 wake keeps a small tail, 0.13% of its final value
+At ss_cold the code 0000 wake keeps a small tail, 0.14% of its final value
 at the fit's start, which decays with about 5.1 µs. The model enters the
 band about 1.0 µs before the transistors there. At tt and ff_hot the tail
 stays within 0.05% of the final value from the fit's start, so BIAS_ERROR

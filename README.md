@@ -85,7 +85,7 @@ corners that the row names (tt at 1.8 V and 27 °C, ss_cold at 1.62 V and
 −40 °C with high resistors and capacitors, ff_hot at 1.98 V and 85 °C with low
 ones). Every transistor figure comes from the flat extraction of the whole
 drawn macro (capacitance only, wiring between the blocks included), made by
-the sign-off run of `make check` on a clean clone of commit b9990cc. The trim
+the sign-off run of `make check` on a clean clone of commit 2ae0637. The trim
 rows are the worst of 30 mismatch samples at each corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -97,15 +97,15 @@ rows are the worst of 30 mismatch samples at each corner.
 | vref_typical | 591 to 609 mV | 603.0 mV | | | wake |
 | vref_untrimmed | 564 to 636 mV | 603.0 mV | 602.3 mV | 601.3 mV | wake |
 | psr_dc | ≤ −50 dB | −70.8 dB | −63.7 dB | −77.2 dB | psr |
-| psr_10k | ≤ −30 dB | −49.2 dB | −47.0 dB | −50.7 dB | psr |
-| psr_tran_10k | ≤ −30 dB | −49.1 dB | −46.9 dB | −50.5 dB | psr_tran |
-| ripple_1m | ≤ 1% | 0.24% | 0.32% | 0.21% | ripple |
+| psr_10k | ≤ −30 dB | −52.9 dB | −50.3 dB | −54.6 dB | psr |
+| psr_tran_10k | ≤ −30 dB | −52.6 dB | −50.1 dB | −54.6 dB | psr_tran |
+| ripple_1m | ≤ 1% | 0.20% | 0.27% | 0.17% | ripple |
 | idd_active | ≤ 12 µA | 7.16 µA | | | wake |
-| ready_time | ≤ 50 µs | 27.0 µs | 27.0 µs | 27.0 µs | wake |
-| ready_accuracy | ≤ 1% | 0.0044% | 0.023% | 0.0047% | wake |
+| ready_time | ≤ 50 µs | 27.0 µs | 27.0 µs | 27.0 µs | wake, 27 clock edges after EN in every wake |
+| ready_accuracy | ≤ 1% | 0.0035% | 0.020% | 0.0044% | wake |
 | power_on | 564 to 636 mV | 603.0 mV | 602.3 mV | 601.3 mV | power_on |
-| loop_phase_margin | ≥ 45° | 71.2° | 68.3° | 73.5° | loop |
-| model_agreement | ≤ 15% | 2.1% | 8.6% | 0.1% | model |
+| loop_phase_margin | ≥ 45° | 71.3° | 68.4° | 73.5° | loop |
+| model_agreement | ≤ 15% | 2.1% | 8.7% | 0.1% | model |
 | sequencer_bench | 0 failures | 0 | | | sequencer (Icarus, model parameters of all three corners) |
 | sequencer_reset | 0 unknown | 0 | | | sequencer (Icarus) |
 | flow_setup_slack | ≥ 0 ns | 797.6 ns | | | flow (slow and fast Liberty corners, 5% derate) |
@@ -118,18 +118,21 @@ Table 2a gives the rows of the project's own, from the same run.
 |---|---|---|---|---|---|
 | vref_spread | σ ≤ 1.5% | 1.21% | 1.24% | 1.18% | trim, 30 samples |
 | vref_peak | ≤ 660 mV | 603.0 mV | 605.4 mV | 601.3 mV | wake |
-| vref_peak_power_on | ≤ 660 mV | 604.0 mV | 606.6 mV | 602.3 mV | power_on |
-| power_on_ready_accuracy | ≤ 1% | 0.0060% | 0.043% | 0.0086% | power_on |
-| ripple_100k | ≤ 1% | 0.53% | 0.75% | 0.42% | ripple |
+| vref_peak_power_on | ≤ 660 mV | 603.7 mV | 606.2 mV | 602.0 mV | power_on |
+| power_on_ready_accuracy | ≤ 1% | 0.0059% | 0.043% | 0.0088% | power_on |
+| ripple_100k | ≤ 1% | 0.40% | 0.58% | 0.32% | ripple |
+| psr_10k_drawn (pending) | ≤ −55 dB | −52.9 dB | −50.3 dB | −54.6 dB | psr, missed at every corner |
 | idd_off | ≤ 20 nA | 1.5 nA | 1.0 nA | 6.0 nA | wake |
 | macro_vref (drawn configuration) | 564 to 636 mV | 603.0 mV | 602.3 mV | 601.3 mV | macro_vref |
 
 The wake bench wakes six times, once from a full power-down, then after
 power-downs of 0.3, 0.2, 1 and 10 µs and after a 20 ns EN glitch, and the
 ready and peak rows take the worst wake. The power_on figures are the worse
-of the 1 µs and 100 µs ramps. In that run every row of both configurations
-was met, all six cells passed DRC, LVS and the LEF check, all six planted
-faults were caught, and both configurations ended in SIGNOFF PASS. Table
+of the 1 µs and 100 µs ramps. In that run every row of the specification
+and every earlier row of the project's own was met, psr_10k_drawn was
+missed and is pending, all six cells passed DRC, LVS and the LEF check,
+all six planted faults were caught, the models configuration ended in
+SIGNOFF OPEN and the analog configuration in SIGNOFF PASS. Table
 2b gives further figures of the same sign-off run.
 
 | Figure | tt | ss_cold | ff_hot | Bench |
@@ -137,16 +140,25 @@ faults were caught, and both configurations ended in SIGNOFF PASS. Table
 | loop unity-gain frequency | 101 kHz | 111 kHz | 94 kHz | loop |
 | DC loop gain | 87.7 dB | 86.8 dB | 84.0 dB | loop |
 | EN to VREF inside its 1% band, worst wake | 9.6 µs | 11.3 µs | 10.6 µs | wake |
+| EN to READY, six wakes | 26.2 to 27.0 µs | 26.2 to 27.0 µs | 26.2 to 27.0 µs | wake |
 | supply current after settling | 7.16 µA | 5.86 µA | 8.76 µA | wake |
 | VREF at code 1000, 27 °C | 603.0 mV | 603.7 mV | 602.4 mV | tc |
 | temperature bow, 27 °C against the mid-range | 0.70 mV | 0.69 mV | 0.77 mV | tc |
 
-Of the schematic's figures, this release ran the psr bench by hand
-(`signoff sim signoff/teal_anchor.toml psr --schematic --corner tt`):
-psr_dc is −70.8 dB on both, and psr_10k is −65.3 dB on the schematic
-against −49.2 dB extracted, because the extracted wiring couples VDD into
-the taps and VG. The wake, power_on and mismatch figures on the schematic
-are in the failure notes where they led to a change.
+The schematic gives psr_10k of −65.3 dB at tt, −60.3 dB at ss_cold and
+−69.0 dB at ff_hot, with psr_dc equal to the extracted figures (psr bench
+with `--schematic`, run by hand on this release's circuits). What the
+extraction loses at 10 kHz is VG's wiring capacitance to nets other than
+VDD, which splits the divider of CC and the mirror gates that holds the
+mirrors' gate-source voltage against VDD. VG's lane in the top cell therefore runs between two VDD
+shields and away from VX, VDD's tracks and risers run beside VG's in the
+blocks, and the core's and the copies' wells reach under VG's tracks.
+That recovered 3.3 to 3.9 dB (failure note "VG's wiring capacitance on
+the supply-rejection path"). The project's row psr_10k_drawn, at most
+−55 dB on the extracted macro, is still missed and stands in the pending
+list, because VG keeps about 40 fF to VSS on its routes inside the
+start-up and the amplifier. The wake, power_on and mismatch figures on
+the schematic are in the failure notes where they led to a change.
 
 ## 3 Pins
 
@@ -188,9 +200,13 @@ or ERROR:
     make check
 
 Only a sign-off run whose last line is SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that everything that failed is on the pending list. Both
-configurations of this release end in SIGNOFF PASS. The pending list holds
-one item, the plan's loop bandwidth at the hot corners (Section 5).
+OPEN means that everything that failed is on the pending list. In this
+release the models configuration ends in SIGNOFF OPEN, because the
+project's row psr_10k_drawn is missed and pending, and the analog
+configuration ends in SIGNOFF PASS. The pending list also holds the plan's
+loop bandwidth at the hot corners (Section 5) and the parts of the second
+release, the brown-out flag and the recovery from supply dips, which are
+not built yet.
 
 Table 4 lists the further targets. The recorded runs are too long for the
 sign-off run, and their results, misses too, are in the record of the
@@ -230,17 +246,24 @@ TYPICAL_BOW_MV = 0.7 in benches/trim.py.
 
 The wake-up settles within 13.6 µs at every corner and crossing and in
 12.2 µs in the worst of 30 mismatch samples at ss_cold (extracted macro),
-inside the plan's 20 µs. SETTLE_CYCLES is set from the 13.6 µs, so READY
-rises 25 to 27 µs after EN with VREF within 0.05% of its final value. The
-model keeps a slow term for what remains of the bias's settling (model
-record, Section 1). The clamp's copy of M1 adds about 2.8 pF on VG, so the
-loop's unity-gain frequency is 79 to 134 kHz over the corners and
-crossings, under the plan's 100 kHz at the hot ones, with a phase margin
-of 67° or more (design review DR22).
+inside the plan's 20 µs. SETTLE_CYCLES is set from the 13.6 µs. The RTL
+raises READY on the SETTLE_CYCLES + 3 = 27th clock edge after the last
+rise of RST_N and EN, 26.2 to 27.0 µs after EN, so READY comes at least
+12.6 µs after the worst settling, with VREF within 0.05% of its final
+value. The wake and power_on post script fails any run in which READY
+rises on another edge. The model keeps a slow term for what remains of
+the bias's settling (model record, Section 1). The clamp's copy of M1 adds
+about 3.4 pF on VG, so the loop's unity-gain frequency is 79 to 134 kHz
+over the corners and crossings, under the plan's 100 kHz at the hot ones,
+with a phase margin of 67° or more (design review DR22 and DR31). Of three
+attempts at the 100 kHz, switching the copy off VG after release met it
+on the schematic, but it is not drawn, because the second release's floor
+on VG keeps a replica of M1 on VG while EN is high (failure note "Loop
+unity-gain frequency under 100 kHz at the hot corners").
 
 The drawn macro is larger than the plan's 0.04 mm². Its blocks take
 13,907 µm² (trim array), 25,910 µm² (core), 13,724 µm² (amplifier),
-15,586 µm² (bias) and 17,225 µm² (start-up, which partly overlaps its
+15,586 µm² (bias) and 17,245 µm² (start-up, which partly overlaps its
 neighbours' empty corners) by the drawn configuration's area figures, and
 resistor bodies set most of it. The plan's figure would need the resistor
 arrays themselves reworked.
