@@ -74,6 +74,12 @@ Table 1 gives psr_10k after each step.
      - −50.3
      - −54.6
 
+The same path sets the square-wave rows. In the sign-off run of commit
+2ae0637 (extracted macro) ripple_1m fell from 0.24%, 0.32% and 0.21% to
+0.20%, 0.27% and 0.17% at tt, ss_cold and ff_hot, and ripple_100k from
+0.53%, 0.75% and 0.42% to 0.40%, 0.58% and 0.32%, against the sign-off
+run of commit b9990cc. psr_dc did not move.
+
 VG still carries about 97 fF to nets other than VDD, 40 fF of it to VSS.
 Before the sixth step, cutting single wires out of copies of the flat
 layout and extracting them again placed most of the 42 fF then left on
