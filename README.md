@@ -253,9 +253,10 @@ rise of RST_N and EN, 26.2 to 27.0 µs after EN, so READY comes at least
 value. The wake and power_on post script fails any run in which READY
 rises on another edge. The model keeps a slow term for what remains of
 the bias's settling (model record, Section 1). The clamp's copy of M1 adds
-about 3.4 pF on VG, so the loop's unity-gain frequency is 79 to 134 kHz
-over the corners and crossings, under the plan's 100 kHz at the hot ones,
-with a phase margin of 67° or more (design review DR22 and DR31). Of three
+about 3.4 pF on VG (AC run of the schematic), so the loop's unity-gain
+frequency is 79 to 134 kHz over the corners and crossings (sign-off run
+and `make crossings`, extracted), under the plan's 100 kHz at the hot
+ones, with a phase margin of 67° or more (design review DR22 and DR31). Of three
 attempts at the 100 kHz, switching the copy off VG after release met it
 on the schematic, but it is not drawn, because the second release's floor
 on VG keeps a replica of M1 on VG while EN is high (failure note "Loop
