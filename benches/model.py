@@ -27,6 +27,14 @@ EN_AT = 1e-6
 RUN_AFTER_EN = 48e-6
 FINAL_WINDOW = 2e-6
 BAND = 0.01
+EN_EDGE = 5e-9
+
+# Power-downs of the compared run after its first wake, each followed by
+# RUN_AFTER_EN. A wake is cut from the run up to FALL_GUARD before the next
+# fall of EN, and each measured low time must match its schedule.
+EN_LOW_TIMES = (20e-9, 200e-9, 1e-6)
+FALL_GUARD = 50e-9
+LOW_TOLERANCE = 5e-9
 
 # Parameter run and compared run
 PARAMETER_CODE = 0b0000
@@ -89,15 +97,47 @@ def logic_sources(code):
     return "\n".join(lines)
 
 
-def startup_deck(header, netlist, code, table):
-    stop = EN_AT + RUN_AFTER_EN
-    return f"""model bench: wake-up from power-down at code {code:04b}
+def enable_schedule(low_times):
+    """EN's edges as (instant, level), and the end of the run.
+
+    EN rises at EN_AT from the power-down, and each power-down of low_times
+    starts RUN_AFTER_EN after the rise before it.
+    """
+    edges = [(EN_AT, 1)]
+    rise = EN_AT
+    for low in low_times:
+        fall = rise + RUN_AFTER_EN
+        rise = fall + low
+        edges += [(fall, 0), (rise, 1)]
+    return edges, rise + RUN_AFTER_EN
+
+
+def enable_source(low_times):
+    points = ["0 0"]
+    for instant, level in enable_schedule(low_times)[0]:
+        before, after = ("0", "{vdd}") if level else ("{vdd}", "0")
+        points += [f"{instant:.9g} {before}", f"{instant + EN_EDGE:.9g} {after}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def low_label(low):
+    if low >= 1e-6:
+        return f"{1e6 * low:g}us"
+    return f"{1e9 * low:g}ns"
+
+
+def startup_deck(header, netlist, code, table, low_times=()):
+    stop = enable_schedule(low_times)[1]
+    title = f"model bench: wake-up from power-down at code {code:04b}"
+    if low_times:
+        title += f", then EN low for {', '.join(low_label(low) for low in low_times)}"
+    return f"""{title}
 .include {header}
 .include {netlist}
 
-* Supply, and EN low from the power-down operating point until it rises
+* Supply, and EN from the power-down operating point
 vsupply  vdd        0     dc {{vdd}}
-ven      en_drive   0     pwl(0 0 {EN_AT:g} 0 {EN_AT + 5e-9:g} {{vdd}})
+ven      en_drive   0     {enable_source(low_times)}
 ren      en_drive   en    1k
 {logic_sources(code)}
 
@@ -180,10 +220,10 @@ def checked_table(path, columns, stop):
 # Transistor runs
 #------------------------------------------------------------------------------
 
-def wake_up(folder, header, netlist, code):
+def wake_up(folder, header, netlist, code, low_times=()):
     name = f"wake_{code:04b}"
-    run_ngspice(folder, name, startup_deck(header, netlist, code, f"{name}.txt"))
-    return checked_table(folder / f"{name}.txt", ["v(en)", "v(vref)"], EN_AT + RUN_AFTER_EN)
+    run_ngspice(folder, name, startup_deck(header, netlist, code, f"{name}.txt", low_times))
+    return checked_table(folder / f"{name}.txt", ["v(en)", "v(vref)"], enable_schedule(low_times)[1])
 
 
 def ramp_parameters(table, vdd):
@@ -227,10 +267,19 @@ def step_response(folder, header, netlist):
 # Model run
 #------------------------------------------------------------------------------
 
-def model_testbench(parameters, code, table):
+def model_testbench(parameters, code, table, low_times=()):
     settings = ",\n    ".join(f".{name}({value:.9g})" for name, value in parameters.items())
-    en_ns = 1e9 * EN_AT
-    stop_ns = 1e9 * (EN_AT + RUN_AFTER_EN)
+    edges, stop = enable_schedule(low_times)
+    stop_ns = 1e9 * stop
+
+    # EN changes off the model's step grid, so its order against a step is fixed
+    changes = []
+    previous_ns = 0.0
+    for instant, level in edges:
+        at_ns = round(1e9 * instant) + 0.5
+        changes.append(f"    #({at_ns - previous_ns:.1f}) en = 1'b{level};")
+        previous_ns = at_ns
+    schedule = "\n".join(changes)
     return f"""`timescale 1ns / 1ps
 
 module model_bench;
@@ -252,11 +301,10 @@ module model_bench;
 
   always #500 clk = ~clk;
 
-  // EN rises off the model's step grid, so its order against a step is fixed
   initial begin
     dump = $fopen("{table}", "w");
     $fwrite(dump, "time v(en) v(vref)\\n");
-    #({en_ns + 0.5:.1f}) en = 1'b1;
+{schedule}
   end
 
   initial begin
@@ -273,8 +321,8 @@ endmodule
 """
 
 
-def model_run(folder, parameters, code):
-    (folder / "model_bench.sv").write_text(model_testbench(parameters, code, "model.txt"))
+def model_run(folder, parameters, code, low_times=()):
+    (folder / "model_bench.sv").write_text(model_testbench(parameters, code, "model.txt", low_times))
     compiled = folder / "model_bench.vvp"
     commands = [["iverilog", "-g2012", "-o", compiled.name, "model_bench.sv", str(MODEL), str(SEQUENCER)],
                 ["vvp", "-n", compiled.name]]
@@ -284,11 +332,46 @@ def model_run(folder, parameters, code):
             log.write(result.stdout + result.stderr)
             if result.returncode != 0:
                 raise BenchError(f"{command[0]} exited with {result.returncode}")
-    stop = EN_AT + RUN_AFTER_EN - SAMPLE_NS * 1e-9 / 2
+    stop = enable_schedule(low_times)[1] - SAMPLE_NS * 1e-9 / 2
     table = measure.read_table(folder / "model.txt", ["v(en)", "v(vref)"])
     if table["time"][-1] < stop - 1e-12:
         raise BenchError(f"model.txt ends at {table['time'][-1]:.6g} s")
     return table
+
+
+#------------------------------------------------------------------------------
+# Comparison
+#------------------------------------------------------------------------------
+
+def wake_settling(table, level):
+    """Final value and time from EN into the band of each wake of the compared run."""
+    pieces, lows = measure.wakes(table, "v(en)", level, FALL_GUARD)
+    if len(lows) != len(EN_LOW_TIMES):
+        raise BenchError(f"the run holds {len(lows)} power-downs after its first wake, "
+                         f"not {len(EN_LOW_TIMES)}")
+    for low, wanted in zip(lows, EN_LOW_TIMES):
+        if abs(low - wanted) > LOW_TOLERANCE:
+            raise BenchError(f"EN was low for {low:.4g} s, not {wanted:.4g} s")
+    return [measure.settle_after_enable(piece, "v(en)", "v(vref)", level, FINAL_WINDOW, BAND)[1:]
+            for piece in pieces]
+
+
+def agreement_pct(model_time, transistor_time):
+    return 100 * abs(model_time - transistor_time) / transistor_time
+
+
+def rewake_figures(transistor_times, model_times):
+    """Each wake after a power-down of EN_LOW_TIMES, and the worst difference."""
+    if not len(transistor_times) == len(model_times) == len(EN_LOW_TIMES):
+        raise BenchError("the wakes after a power-down do not match the schedule")
+    figures = {}
+    for low, transistor_time, model_time in zip(EN_LOW_TIMES, transistor_times, model_times):
+        label = low_label(low)
+        figures[f"rewake_{label}_error_pct"] = agreement_pct(model_time, transistor_time)
+        figures[f"rewake_{label}_transistor_us"] = 1e6 * transistor_time
+        figures[f"rewake_{label}_model_us"] = 1e6 * model_time
+    figures["rewake_error_pct"] = max(figures[f"rewake_{low_label(low)}_error_pct"] for low in EN_LOW_TIMES)
+    return figures
 
 
 #------------------------------------------------------------------------------
@@ -331,16 +414,16 @@ def measure_all(folder, header, netlist, vdd):
     if bias_tau is not None:
         parameters["BIAS_TAU_NS"] = 1e9 * bias_tau
 
-    compared_run = wake_up(folder, header, netlist, COMPARED_CODE)
-    _, final_transistor, settle_transistor = measure.settle_after_enable(
-        compared_run, "v(en)", "v(vref)", vdd / 2, FINAL_WINDOW, BAND)
+    compared_run = wake_up(folder, header, netlist, COMPARED_CODE, EN_LOW_TIMES)
+    transistor = wake_settling(compared_run, vdd / 2)
+    final_transistor, settle_transistor = transistor[0]
 
-    model_table = model_run(folder, parameters, COMPARED_CODE)
-    _, final_model, settle_model = measure.settle_after_enable(
-        model_table, "v(en)", "v(vref)", 0.5, FINAL_WINDOW, BAND)
+    model_table = model_run(folder, parameters, COMPARED_CODE, EN_LOW_TIMES)
+    model_wakes = wake_settling(model_table, 0.5)
+    final_model, settle_model = model_wakes[0]
 
     figures = {
-        "settle_error_pct": 100 * abs(settle_model - settle_transistor) / settle_transistor,
+        "settle_error_pct": agreement_pct(settle_model, settle_transistor),
         "delay_ns": 1e9 * delay,
         "slew_v_per_us": 1e-6 * slew,
         "tau_ns": 1e9 * fit.tau,
@@ -355,6 +438,8 @@ def measure_all(folder, header, netlist, vdd):
         "vref_final_model_mv": 1e3 * final_model,
         "vref_code0000_mv": 1e3 * final_parameter,
     }
+    figures.update(rewake_figures([settle for _, settle in transistor[1:]],
+                                  [settle for _, settle in model_wakes[1:]]))
 
     # No time constant or fit quality where the tail is a measured zero
     if tail.found:

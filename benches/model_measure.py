@@ -32,8 +32,13 @@ SLOW_MIN_R2 = 0.99
 # would rest on the simulator's own error.
 SLOW_FLOOR = 0.0005
 
+# Power-down decay, between these fractions of VREF before EN falls
+FALL_HIGH = 0.8
+FALL_LOW = 0.2
+
 __all__ = ["MeasureError", "read_table", "mean", "enable_edge", "last_rise", "ramp",
-           "band_entry", "settle_after_enable", "tail_fit", "TailFit", "slow_tail", "SlowTail"]
+           "band_entry", "settle_after_enable", "wakes", "fall_time_constant",
+           "tail_fit", "TailFit", "slow_tail", "SlowTail"]
 
 
 #------------------------------------------------------------------------------
@@ -131,6 +136,74 @@ def settle_after_enable(table, enable_column, output_column, enable_level, final
     if entry > window_start:
         raise MeasureError("the waveform enters its band inside the window of its final value")
     return edge, final, entry - edge
+
+
+#------------------------------------------------------------------------------
+# Power-downs
+#------------------------------------------------------------------------------
+
+def wakes(table, enable_column, level, guard):
+    """The table cut into one piece for each rise of EN, and EN's low times.
+
+    EN must start low and end high, with rises and falls alternating. Each
+    piece runs from the middle of the power-down before its rise (the start
+    of the table for the first) to guard before the next fall of EN (the end
+    of the table for the last). The low times run from each fall to the
+    next rise.
+    """
+    time = table["time"]
+    enable = table[enable_column]
+    rises = crossings(time, enable, level, rising=True)
+    falls = crossings(time, enable, level, rising=False)
+    if enable[0] >= level:
+        raise MeasureError("EN is not low at the start of the run")
+    if not rises:
+        raise MeasureError("EN never rose")
+    if len(falls) != len(rises) - 1:
+        raise MeasureError(f"EN rose {len(rises)} times and fell {len(falls)} times")
+    for rise, fall, next_rise in zip(rises, falls, rises[1:]):
+        if not rise < fall < next_rise:
+            raise MeasureError("EN's rises and falls do not alternate")
+
+    starts = [time[0]] + [(fall + rise) / 2 for fall, rise in zip(falls, rises[1:])]
+    stops = [fall - guard for fall in falls] + [time[-1]]
+    pieces = []
+    for start, stop, rise in zip(starts, stops, rises):
+        if not start < rise < stop:
+            raise MeasureError(f"the guard of {guard:.3g} s reaches past EN's rise at {rise:.6g} s")
+        pieces.append({column: [value for t, value in zip(time, values) if start <= t <= stop]
+                       for column, values in table.items()})
+    lows = [rise - fall for fall, rise in zip(falls, rises[1:])]
+    return pieces, lows
+
+
+def fall_time_constant(time, enable, values, level, window):
+    """VREF's decay after EN's one fall: time constant and time to 1/e.
+
+    The start value is the mean over window before EN's crossing of the
+    level. The time constant comes from the first downward crossings of
+    FALL_HIGH and FALL_LOW of that value, as for an exponential, and the
+    time to 1/e runs from EN's crossing.
+    """
+    falls = crossings(time, enable, level, rising=False)
+    if len(falls) != 1:
+        raise MeasureError(f"EN fell {len(falls)} times, not once")
+    if crossings(time, enable, level, rising=True):
+        raise MeasureError("EN rose during the run")
+    edge = falls[0]
+    start = mean(time, values, edge - window, edge)
+    if start <= 0:
+        raise MeasureError(f"VREF is {start:.6g} V before EN falls")
+
+    instants = {}
+    for name, fraction in (("high", FALL_HIGH), ("low", FALL_LOW), ("e", 1 / math.e)):
+        found = [instant for instant in crossings(time, values, fraction * start, rising=False)
+                 if instant > edge]
+        if not found:
+            raise MeasureError(f"VREF never falls through {fraction:.3g} of {start:.6g} V after EN falls")
+        instants[name] = found[0]
+    tau = (instants["low"] - instants["high"]) / math.log(FALL_HIGH / FALL_LOW)
+    return tau, instants["e"] - edge
 
 
 #------------------------------------------------------------------------------

@@ -163,6 +163,182 @@ class Band(unittest.TestCase):
 
 
 #------------------------------------------------------------------------------
+# Power-downs
+#------------------------------------------------------------------------------
+
+def enable_wave(time, edges, high=1.8, edge=5e-9):
+    # EN from (instant, level) edges with linear edges of the given length
+    values = []
+    for t in time:
+        level = 0.0
+        for instant, state in edges:
+            if t >= instant + edge:
+                level = high if state else 0.0
+            elif t > instant:
+                share = (t - instant) / edge
+                level = high * share if state else high * (1 - share)
+        values.append(level)
+    return values
+
+
+class Wakes(unittest.TestCase):
+
+    EDGES = [(1e-6, 1), (20e-6, 0), (20.2e-6, 1), (40e-6, 0), (40.02e-6, 1)]
+
+    def table(self, edges=None):
+        time = uneven_time(60e-6, 6000) + []
+        time = sorted(set(time + [instant + offset for instant, _ in (edges or self.EDGES)
+                                  for offset in (0.0, 2.5e-9, 5e-9)]))
+        return {"time": time, "v(en)": enable_wave(time, edges or self.EDGES), "v(vref)": [0.6 for _ in time]}
+
+    def test_pieces_and_low_times(self):
+        pieces, lows = measure.wakes(self.table(), "v(en)", 0.9, 50e-9)
+        self.assertEqual(len(pieces), 3)
+        self.assertAlmostEqual(lows[0], 0.2e-6, delta=1e-12)
+        self.assertAlmostEqual(lows[1], 0.02e-6, delta=1e-12)
+        # The second piece runs from the middle of the 200 ns power-down to
+        # 50 ns before the next fall
+        self.assertAlmostEqual(pieces[1]["time"][0], 20.1e-6 + 2.5e-9, delta=0.02e-6)
+        self.assertLessEqual(pieces[1]["time"][-1], 40e-6 + 2.5e-9 - 50e-9)
+        self.assertGreater(pieces[1]["time"][-1], 40e-6 - 0.1e-6)
+        self.assertEqual(pieces[2]["time"][-1], 60e-6)
+        for piece in pieces:
+            self.assertEqual(len(measure.crossings(piece["time"], piece["v(en)"], 0.9, rising=True)), 1)
+            self.assertEqual(measure.crossings(piece["time"], piece["v(en)"], 0.9, rising=False), [])
+
+    def test_enable_high_at_start_fails(self):
+        table = self.table()
+        table["v(en)"][0] = 1.8
+        with self.assertRaises(measure.MeasureError):
+            measure.wakes(table, "v(en)", 0.9, 50e-9)
+
+    def test_enable_ending_low_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.wakes(self.table(self.EDGES[:4]), "v(en)", 0.9, 50e-9)
+
+    def test_enable_that_never_rises_fails(self):
+        table = self.table()
+        table["v(en)"] = [0.0 for _ in table["time"]]
+        with self.assertRaises(measure.MeasureError):
+            measure.wakes(table, "v(en)", 0.9, 50e-9)
+
+    def test_guard_past_the_rise_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.wakes(self.table(), "v(en)", 0.9, 25e-6)
+
+
+def decay(time, start, lag, tau, before=0.6):
+    return [before if t < start + lag else before * math.exp(-(t - start - lag) / tau) for t in time]
+
+
+class Fall(unittest.TestCase):
+
+    def run_fall(self, tau, lag=0.0):
+        time = uneven_time(6e-6, 6000)
+        enable = [1.8 if t < 1e-6 else 0.0 for t in time]
+        return measure.fall_time_constant(time, enable, decay(time, 1e-6, lag, tau), 0.9, 0.5e-6)
+
+    def test_known_time_constant(self):
+        tau, to_e = self.run_fall(0.55e-6)
+        self.assertAlmostEqual(tau, 0.55e-6, delta=0.005e-6)
+        self.assertAlmostEqual(to_e, 0.55e-6, delta=0.005e-6)
+
+    def test_lag_moves_only_the_time_to_e(self):
+        tau, to_e = self.run_fall(0.55e-6, lag=0.1e-6)
+        self.assertAlmostEqual(tau, 0.55e-6, delta=0.005e-6)
+        self.assertAlmostEqual(to_e, 0.65e-6, delta=0.005e-6)
+
+    def test_doubled_time_constant_is_seen(self):
+        tau, _ = self.run_fall(1.1e-6)
+        self.assertAlmostEqual(tau, 1.1e-6, delta=0.01e-6)
+
+    def test_no_decay_fails(self):
+        time = uneven_time(6e-6, 600)
+        enable = [1.8 if t < 1e-6 else 0.0 for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.fall_time_constant(time, enable, [0.6 for _ in time], 0.9, 0.5e-6)
+
+    def test_rising_enable_fails(self):
+        time = uneven_time(6e-6, 600)
+        enable = [0.0 if t < 1e-6 else 1.8 for t in time]
+        with self.assertRaises(measure.MeasureError):
+            measure.fall_time_constant(time, enable, decay(time, 1e-6, 0, 0.5e-6), 0.9, 0.5e-6)
+
+    def test_enable_that_never_falls_fails(self):
+        time = uneven_time(6e-6, 600)
+        with self.assertRaises(measure.MeasureError):
+            measure.fall_time_constant(time, [1.8 for _ in time], decay(time, 1e-6, 0, 0.5e-6), 0.9, 0.5e-6)
+
+
+class Schedule(unittest.TestCase):
+
+    def test_schedule_of_the_compared_run(self):
+        edges, stop = model.enable_schedule((20e-9, 1e-6))
+        self.assertEqual([level for _, level in edges], [1, 0, 1, 0, 1])
+        expected = [1e-6, 49e-6, 49.02e-6, 97.02e-6, 98.02e-6]
+        for (instant, _), want in zip(edges, expected):
+            self.assertAlmostEqual(instant, want, delta=1e-12)
+        self.assertAlmostEqual(stop, 146.02e-6, delta=1e-12)
+
+    def test_source_levels(self):
+        source = model.enable_source((20e-9,))
+        self.assertTrue(source.startswith("pwl(0 0 1e-06 0 1.005e-06 {vdd} 4.9e-05 {vdd} 4.9005e-05 0 "))
+        self.assertTrue(source.endswith("4.902e-05 0 4.9025e-05 {vdd})"))
+
+    def test_labels(self):
+        self.assertEqual([model.low_label(low) for low in (20e-9, 200e-9, 1e-6)], ["20ns", "200ns", "1us"])
+
+
+class RewakeFigures(unittest.TestCase):
+
+    def test_worst_in_either_order(self):
+        transistor = [8e-6, 9e-6, 10e-6]
+        for model_times, worst in (([4e-6, 9e-6, 10e-6], 50.0), ([8e-6, 9e-6, 12e-6], 20.0)):
+            figures = model.rewake_figures(transistor, model_times)
+            self.assertAlmostEqual(figures["rewake_error_pct"], worst, delta=1e-9)
+
+    def test_early_and_late_count_alike(self):
+        early = model.rewake_figures([10e-6] * 3, [8e-6, 10e-6, 10e-6])
+        late = model.rewake_figures([10e-6] * 3, [12e-6, 10e-6, 10e-6])
+        self.assertAlmostEqual(early["rewake_error_pct"], 20.0, delta=1e-9)
+        self.assertAlmostEqual(late["rewake_error_pct"], 20.0, delta=1e-9)
+        self.assertAlmostEqual(early["rewake_20ns_model_us"], 8.0, delta=1e-9)
+        self.assertAlmostEqual(early["rewake_200ns_transistor_us"], 10.0, delta=1e-9)
+
+    def test_missing_wake_fails(self):
+        with self.assertRaises(model.BenchError):
+            model.rewake_figures([8e-6, 9e-6], [8e-6, 9e-6])
+
+    def test_each_wake_settles_from_its_own_rise(self):
+        # Delays of 2, 1, 1.5 and 2.5 us after each rise, then the same ramp and tail
+        edges, stop = model.enable_schedule(model.EN_LOW_TIMES)
+        rises = [instant for instant, level in edges if level]
+        delays = [2e-6, 1e-6, 1.5e-6, 2.5e-6]
+        time = sorted(set(uneven_time(stop, 40000) + [instant + offset for instant, _ in edges
+                                                       for offset in (0.0, 2.5e-9, 5e-9)]))
+        vref = []
+        for t in time:
+            index = max(i for i, rise in enumerate(rises) if t >= rise) if t >= rises[0] else 0
+            values, _ = wake([t], rises[index], delays[index], 0.1e6, 0.6, 0.5e-6)
+            vref.append(values[0])
+        table = {"time": time, "v(en)": enable_wave(time, edges), "v(vref)": vref}
+        settled = model.wake_settling(table, 0.9)
+        knee = 0.1e6 * 0.5e-6
+        for (final, settle), delay in zip(settled, delays):
+            self.assertAlmostEqual(final, 0.6, delta=1e-6)
+            expected = delay + (0.6 - knee) / 0.1e6 + 0.5e-6 * math.log(knee / 0.006) + 2.5e-9
+            self.assertAlmostEqual(settle, expected, delta=0.01e-6)
+
+    def test_wrong_low_time_fails(self):
+        edges = [(1e-6, 1), (49e-6, 0), (49.05e-6, 1), (97.05e-6, 0), (97.25e-6, 1), (145.25e-6, 0), (146.25e-6, 1)]
+        time = sorted(set(uneven_time(194.25e-6, 20000) + [instant + offset for instant, _ in edges
+                                                           for offset in (0.0, 2.5e-9, 5e-9)]))
+        table = {"time": time, "v(en)": enable_wave(time, edges), "v(vref)": [0.6 for _ in time]}
+        with self.assertRaises(model.BenchError):
+            model.wake_settling(table, 0.9)
+
+
+#------------------------------------------------------------------------------
 # Tail fit
 #------------------------------------------------------------------------------
 
