@@ -49,18 +49,23 @@ STEP_RUN = 16e-6
 PRE_STEP_WINDOW = 1e-6
 VREF_WORKING = (0.5, 0.7)
 
+# Power-down from the running state at code 1000, for TAU_OFF_NS
+FALL_AT = 1e-6
+FALL_RUN = 4e-6
+PRE_FALL_WINDOW = 0.5e-6
+
 # The bias's slow tail in the parameter run is fitted from ten of the
 # loop's time constants after the ramp's 90% crossing, where the loop's own
 # approach has died away.
 BIAS_FIT_AFTER_TAUS = 10
 
-# Model's own defaults that the comparison keeps
-TRIM_STEP = 0.0063
+# Model's own default that the comparison keeps
 PSR_DC_DB = -60.0
 SAMPLE_NS = 1.0
 
 FIGURES = ("settle_error_pct", "delay_ns", "slew_v_per_us", "tau_ns",
-           "bias_error_pct", "t_settle_transistor_us", "t_settle_model_us")
+           "bias_error_pct", "t_settle_transistor_us", "t_settle_model_us",
+           "trim_step_pct", "tau_off_ns", "rewake_error_pct")
 
 
 class BenchError(RuntimeError):
@@ -197,6 +202,37 @@ wrdata {table} v(vref)
 """
 
 
+def fall_deck(header, netlist, table):
+    stop = FALL_AT + FALL_RUN
+    return f"""model bench: power-down from the running state at code {COMPARED_CODE:04b}
+.include {header}
+.include {netlist}
+
+* Supply, and EN falling from the running operating point
+vsupply  vdd        0     dc {{vdd}}
+ven      en_drive   0     pwl(0 {{vdd}} {FALL_AT:g} {{vdd}} {FALL_AT + EN_EDGE:g} 0)
+ren      en_drive   en    1k
+{logic_sources(COMPARED_CODE)}
+
+* Macro with VG brought out for the operating point, and its gate load
+xdut     vdd 0 en t0 t1 t2 t3 vref vg {PROBE}
+cload    vref 0 1p
+
+.nodeset v(vg)={{vdd-0.7}} v(vref)=0.6
+
+.control
+set num_threads=1
+save v(en) v(vref)
+tran 2n {stop:g} 0 10n
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata {table} v(en) v(vref)
+.endc
+.end
+"""
+
+
 def run_ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
@@ -261,6 +297,27 @@ def step_response(folder, header, netlist):
     if fit.stop > time[-1] - FINAL_WINDOW:
         raise BenchError("the fitted tail runs into the window of the final value")
     return before, fit
+
+
+def power_down(folder, header, netlist, vdd):
+    """TAU_OFF_NS from VREF's decay after EN falls, and the time to 1/e."""
+    run_ngspice(folder, "fall", fall_deck(header, netlist, "fall.txt"))
+    table = checked_table(folder / "fall.txt", ["v(en)", "v(vref)"], FALL_AT + FALL_RUN)
+    time, vref = table["time"], table["v(vref)"]
+    before = measure.mean(time, vref, FALL_AT - PRE_FALL_WINDOW, FALL_AT)
+    if not VREF_WORKING[0] < before < VREF_WORKING[1]:
+        raise BenchError(f"VREF is {before:.4f} V before EN falls, not at its working point")
+    return measure.fall_time_constant(time, table["v(en)"], vref, vdd / 2, PRE_FALL_WINDOW)
+
+
+def trim_step(vref_low, vref_nominal, supply_term):
+    """TRIM_STEP from the final values at PARAMETER_CODE and COMPARED_CODE.
+
+    The model gives VREF_NOMINAL * (1 + TRIM_STEP * (code - 8)) plus the
+    supply term at each code, with COMPARED_CODE as code 8.
+    """
+    ratio = (vref_low - supply_term) / (vref_nominal - supply_term)
+    return (ratio - 1) / (PARAMETER_CODE - COMPARED_CODE)
 
 
 #------------------------------------------------------------------------------
@@ -385,11 +442,14 @@ def measure_all(folder, header, netlist, vdd):
     probe = folder / "model_cells.spice"
     probe.write_text(probe_top(cells_with_top(Path(netlist).read_text())))
     vref_compared, fit = step_response(folder, header, probe.name)
+    tau_off, fall_to_e = power_down(folder, header, probe.name, vdd)
 
     # The ramp is the mirror current's rise times R3, so the model scales it
     # with the code. Its slew is the one at the nominal code.
     slew = slope * vref_compared / final_parameter
-    nominal = vref_compared - 10 ** (PSR_DC_DB / 20) * (vdd - 1.8)
+    supply_term = 10 ** (PSR_DC_DB / 20) * (vdd - 1.8)
+    nominal = vref_compared - supply_term
+    step = trim_step(final_parameter, vref_compared, supply_term)
 
     # Release as the model places it, where its ramp hands over to TAU_NS.
     # It holds at every code, since the slew scales with the final value.
@@ -407,9 +467,10 @@ def measure_all(folder, header, netlist, vdd):
         "TAU_NS": 1e9 * fit.tau,
         "BIAS_ERROR": bias_error,
         "VREF_NOMINAL": nominal,
-        "TRIM_STEP": TRIM_STEP,
+        "TRIM_STEP": step,
         "PSR_DC_DB": PSR_DC_DB,
         "VDD_VOLTS": vdd,
+        "TAU_OFF_NS": 1e9 * tau_off,
     }
     if bias_tau is not None:
         parameters["BIAS_TAU_NS"] = 1e9 * bias_tau
@@ -428,6 +489,9 @@ def measure_all(folder, header, netlist, vdd):
         "slew_v_per_us": 1e-6 * slew,
         "tau_ns": 1e9 * fit.tau,
         "bias_error_pct": 100 * bias_error,
+        "trim_step_pct": 100 * step,
+        "tau_off_ns": 1e9 * tau_off,
+        "fall_to_1e_ns": 1e9 * fall_to_e,
         "t_settle_transistor_us": 1e6 * settle_transistor,
         "t_settle_model_us": 1e6 * settle_model,
         "tau_fit_r2": fit.r2,

@@ -15,14 +15,16 @@ module teal_anchor_model #(
   parameter real BIAS_ERROR    = 0.0,
   parameter real BIAS_TAU_NS   = 5000.0,
 
-  // Final value
+  // Final value. The default step is the model bench's tt figure, which
+  // moves by under 0.1% of itself over the corners.
   parameter real VREF_NOMINAL  = 0.600,
-  parameter real TRIM_STEP     = 0.0063,
+  parameter real TRIM_STEP     = 0.00773,
   parameter real PSR_DC_DB     = -60.0,
   parameter real VDD_VOLTS     = 1.8,
 
-  // Power-down through R3 and the 1 pF load
-  parameter real TAU_OFF_NS    = 420.0,
+  // Power-down through R3, the 1 pF load and the wiring at code 1000,
+  // by default the model bench's tt figure
+  parameter real TAU_OFF_NS    = 544.0,
 
   // The product's count of rtl/wake_sequencer.sv
   parameter real STEP_NS       = 10.0,
@@ -55,56 +57,68 @@ module teal_anchor_model #(
   // Wake-up and power-down
   //----------------------------------------------------------------------------
 
-  // After DELAY_NS the output rises at the slew limit until its distance
-  // from the final value is SLEW * TAU, where the exponential's own slope
-  // equals the slew limit, and then settles with TAU. The ramp is the
-  // mirror current's rise across R3, so SLEW_V_PER_US holds at code 1000
-  // and scales with R3. A dead supply or EN low lets VREF decay through R3.
+  // A dead supply or EN low lets VREF decay through R3 and the load with
+  // TAU_OFF_NS. After EN rises the bias and the start-up restart and the
+  // core carries no current for DELAY_NS, so VREF keeps decaying. It then
+  // rises at the slew limit until its distance from the final value is
+  // SLEW * TAU, where the exponential's own slope equals the slew limit,
+  // and settles with TAU. The ramp is the mirror current's rise across R3,
+  // so SLEW_V_PER_US holds at code 1000 and scales with R3.
   //
   // The bias's offset enters the loop at release, where the ramp hands over
   // to TAU, so it rises with TAU and decays with BIAS_TAU_NS:
   //   VREF = path + VREF_final * BIAS_ERROR * (exp(-t'/BIAS_TAU) - exp(-t'/TAU)),
   //   t' = t - t_release
   logic running;
+  logic released;
   real  since_ns;
+  real  release_ns;
   real  path;
 
   assign running = vdd && en;
 
   initial begin
-    vref     = 0.0;
-    path     = 0.0;
-    since_ns = 0.0;
+    vref       = 0.0;
+    path       = 0.0;
+    since_ns   = 0.0;
+    release_ns = 0.0;
+    released   = 1'b0;
   end
 
-  always @(posedge running) since_ns = 0.0;
+  always @(posedge running) begin
+    since_ns = 0.0;
+    released = 1'b0;
+  end
 
   always #(STEP_NS) begin : step
     real slew_v_per_ns;
     real knee;
     real vref_final;
-    real release_ns;
     real after_ns;
 
     slew_v_per_ns = SLEW_V_PER_US / 1000.0 * trim_scale(trim);
     knee          = slew_v_per_ns * TAU_NS;
     vref_final    = final_value(trim);
-    release_ns    = DELAY_NS + (vref_final - knee) / slew_v_per_ns;
 
-    if (!running) begin
+    if (running)
+      since_ns = since_ns + STEP_NS;
+
+    if (!running || since_ns <= DELAY_NS) begin
       path = vref * $exp(-STEP_NS / TAU_OFF_NS);
       vref = path;
     end else begin
-      since_ns = since_ns + STEP_NS;
-      if (since_ns > DELAY_NS) begin
-        if (vref_final - path > knee)
-          path = path + slew_v_per_ns * STEP_NS;
-        else
-          path = vref_final - (vref_final - path) * $exp(-STEP_NS / TAU_NS);
+      if (vref_final - path > knee)
+        path = path + slew_v_per_ns * STEP_NS;
+      else begin
+        if (!released) begin
+          released   = 1'b1;
+          release_ns = since_ns;
+        end
+        path = vref_final - (vref_final - path) * $exp(-STEP_NS / TAU_NS);
       end
 
       vref = path;
-      if (since_ns > release_ns) begin
+      if (released) begin
         after_ns = since_ns - release_ns;
         vref = path + vref_final * BIAS_ERROR
                       * ($exp(-after_ns / BIAS_TAU_NS) - $exp(-after_ns / TAU_NS));

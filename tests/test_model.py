@@ -289,6 +289,20 @@ class Schedule(unittest.TestCase):
         self.assertEqual([model.low_label(low) for low in (20e-9, 200e-9, 1e-6)], ["20ns", "200ns", "1us"])
 
 
+class TrimStep(unittest.TestCase):
+
+    def test_known_step(self):
+        # 0.75% a code, so code 0000 is 6% under code 1000
+        self.assertAlmostEqual(model.trim_step(0.564, 0.6, 0.0), 0.0075, delta=1e-12)
+
+    def test_supply_term_comes_off_both(self):
+        term = 0.0002
+        self.assertAlmostEqual(model.trim_step(0.564 + term, 0.6 + term, term), 0.0075, delta=1e-12)
+
+    def test_codes_in_the_wrong_order_give_a_negative_step(self):
+        self.assertLess(model.trim_step(0.6, 0.564, 0.0), 0)
+
+
 class RewakeFigures(unittest.TestCase):
 
     def test_worst_in_either_order(self):
@@ -557,12 +571,20 @@ class Inputs(unittest.TestCase):
 class ModelRun(unittest.TestCase):
 
     PARAMETERS = {"DELAY_NS": 1000.0, "SLEW_V_PER_US": 0.1, "TAU_NS": 1000.0,
-                  "VREF_NOMINAL": 0.6, "PSR_DC_DB": -60.0, "VDD_VOLTS": 1.8}
+                  "VREF_NOMINAL": 0.6, "TRIM_STEP": 0.0075, "PSR_DC_DB": -60.0, "VDD_VOLTS": 1.8,
+                  "TAU_OFF_NS": 500.0}
 
     def settle(self, parameters, code):
         with tempfile.TemporaryDirectory() as folder:
             table = model.model_run(Path(folder), parameters, code)
         return measure.settle_after_enable(table, "v(en)", "v(vref)", 0.5, 2e-6, 0.01)
+
+    def wakes(self, parameters, low):
+        with tempfile.TemporaryDirectory() as folder:
+            table = model.model_run(Path(folder), parameters, 0b1000, (low,))
+        pieces, _ = measure.wakes(table, "v(en)", 0.5, model.FALL_GUARD)
+        return [measure.settle_after_enable(piece, "v(en)", "v(vref)", 0.5, 2e-6, 0.01)[2]
+                for piece in pieces]
 
     def test_settling_follows_equations(self):
         # Ramp from 0 to 500 mV at 0.1 V/us, then 100 mV to 6 mV with tau
@@ -580,7 +602,7 @@ class ModelRun(unittest.TestCase):
         # Code 0000 scales the final value and the slew alike, so the ramp
         # takes as long as at code 1000
         _, final, settle = self.settle(self.PARAMETERS, 0b0000)
-        scale = 1 - 8 * model.TRIM_STEP
+        scale = 1 - 8 * 0.0075
         self.assertAlmostEqual(final, 0.6 * scale, delta=1e-6)
         knee = 0.1 * scale
         expected = 1e-6 + (0.6 * scale - knee) / (0.1e6 * scale) + 1e-6 * math.log(knee / (0.006 * scale))
@@ -605,6 +627,27 @@ class ModelRun(unittest.TestCase):
                 inside_after = all(abs(deviation(middle + step * 1e-8)) <= 0.006 for step in range(0, 2000, 50))
                 low, high = (low, middle) if inside_after else (middle, high)
             self.assertAlmostEqual(settle, 6e-6 + high, delta=0.03e-6)
+
+    def test_decay_goes_on_through_the_delay(self):
+        # After 200 ns low, VREF has decayed with 0.5 us for 0.2 + 1 us when
+        # the ramp starts, then rises to the knee at 500 mV and settles
+        first, after = self.wakes(self.PARAMETERS, 200e-9)
+        self.assertAlmostEqual(first, 1e-6 + 5e-6 + 1e-6 * math.log(100 / 6), delta=0.03e-6)
+        start = 0.6 * math.exp(-1.2e-6 / 0.5e-6)
+        expected = 1e-6 + (0.5 - start) / 0.1e6 + 1e-6 * math.log(100 / 6)
+        self.assertAlmostEqual(after, expected, delta=0.03e-6)
+
+    def test_power_down_time_constant_moves_the_wake(self):
+        # A doubled TAU_OFF_NS leaves 0.6 V * e^-1.2 at the ramp's start
+        _, after = self.wakes(dict(self.PARAMETERS, TAU_OFF_NS=1000.0), 200e-9)
+        start = 0.6 * math.exp(-1.2e-6 / 1e-6)
+        expected = 1e-6 + (0.5 - start) / 0.1e6 + 1e-6 * math.log(100 / 6)
+        self.assertAlmostEqual(after, expected, delta=0.03e-6)
+
+    def test_trim_step_moves_the_final_value(self):
+        for step in (0.0075, 0.015):
+            _, final, _ = self.settle(dict(self.PARAMETERS, TRIM_STEP=step), 0b1111)
+            self.assertAlmostEqual(final, 0.6 * (1 + 7 * step), delta=2e-6)
 
     def test_bias_term_moves_settling_by_its_tau(self):
         slow = dict(self.PARAMETERS, BIAS_ERROR=0.05, BIAS_TAU_NS=8000.0)
