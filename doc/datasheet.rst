@@ -352,18 +352,20 @@ simulates it.
 
 model/teal_anchor_model.sv is a real-number model of the macro for the
 chip's simulations, with the same pins (VREF as a real) and the sequencer
-inside. VREF stays at 0 V for DELAY_NS after EN rises, rises at
-SLEW_V_PER_US, then settles with TAU_NS to its final value, which follows
-the trim code and the supply. A slow term with BIAS_ERROR and BIAS_TAU_NS
-adds the bias's settling after a power-down. VREF decays through R3 and
-the load when EN falls. The model bench takes the parameters at each
-corner from transistor simulations of the extracted macro other than the
-one it is compared with (a wake-up at code 0000 and a 10 nA step into VG),
-runs the model in Icarus, and compares the time from EN to VREF entering
-its 1% band with a wake-up of the transistors at code 1000. Table 5 gives
-the parameters and the agreement.
+inside. While EN is low, and for DELAY_NS after it rises, VREF decays
+through R3 and the load with TAU_OFF_NS. It then rises at SLEW_V_PER_US
+and settles with TAU_NS to its final value, which follows the trim code by
+TRIM_STEP and the supply. A slow term with BIAS_ERROR and BIAS_TAU_NS adds
+the bias's settling after a power-down. The model bench takes the
+parameters at each corner from transistor simulations of the extracted
+macro other than the one it is compared with (a wake-up at code 0000, a
+10 nA step into VG and a fall of EN at code 1000), runs the model in
+Icarus, and compares the time from EN to VREF entering its 1% band with
+the transistors at code 1000, after a long power-down and after EN low
+for 20 ns, 200 ns and 1 µs. Table 5 gives the parameters and the
+agreement.
 
-.. list-table:: Table 5. Model parameters and agreement (model bench, sign-off run, extracted macro)
+.. list-table:: Table 5. Model parameters and agreement (model bench on commit 313cb49, extracted macro)
    :header-rows: 1
 
    * - Parameter
@@ -390,6 +392,14 @@ the parameters and the agreement.
      - not fitted
      - 5069
      - not fitted
+   * - TRIM_STEP
+     - 0.773%
+     - 0.773%
+     - 0.773%
+   * - TAU_OFF_NS
+     - 544
+     - 571
+     - 506
    * - EN to the 1% band, transistors
      - 9.58 µs
      - 11.14 µs
@@ -402,6 +412,18 @@ the parameters and the agreement.
      - 2.1%
      - 8.7%
      - 0.1%
+   * - EN to the 1% band after EN low for 20 ns, 200 ns, 1 µs, transistors
+     - 8.48, 9.26, 9.32 µs
+     - 9.09, 11.07, 11.07 µs
+     - 10.10, 10.38, 10.48 µs
+   * - The same, model
+     - 9.26, 9.29, 9.36 µs
+     - 10.14, 10.15, 10.16 µs
+     - 9.96, 10.12, 10.41 µs
+   * - Worst difference (model_agreement_rewake, ≤ 15%)
+     - 9.2%
+     - 11.6%
+     - 2.5%
 
 7 Layout
 --------

@@ -401,3 +401,10 @@ the second release and are entered with it.
        the new files afterwards (DR29).
      - DRC, LVS and the LEF check of all six cells in the analog
        configuration's sign-off run.
+   * - DR33
+     - The model woke 38 to 71% early after EN low for 20 or 200 ns,
+       holding VREF through the start-up delay.
+     - serious
+     - VREF decays until DELAY_NS after EN, and TRIM_STEP and TAU_OFF_NS
+       are fitted.
+     - model_agreement_rewake.

@@ -10,13 +10,19 @@ Model bench
 1 Model
 -------
 
-The real-number model (model/teal_anchor_model.sv) holds VREF at 0 V for
-DELAY_NS after EN rises, raises it at SLEW_V_PER_US until its distance from
-the final value is SLEW_V_PER_US × TAU_NS, where the exponential's own slope
-equals the slew, and then settles with TAU_NS. The final value is
-VREF_NOMINAL scaled by the trim code plus the supply term. The ramp is the
-mirror current's rise across R3, so SLEW_V_PER_US holds at code 1000 and
-scales with the code like the final value.
+The real-number model (model/teal_anchor_model.sv) follows the macro's
+wake-up in three parts. While EN is low, and for DELAY_NS after it rises,
+VREF decays through R3 and the load with TAU_OFF_NS, because the core
+carries no current until the bias and the start-up have restarted. VREF
+then rises at SLEW_V_PER_US from where it has decayed to, until its
+distance from the final value is SLEW_V_PER_US × TAU_NS, where the
+exponential's own slope equals the slew, and then settles with TAU_NS. The
+final value is VREF_NOMINAL·(1 + TRIM_STEP·(code − 8)) plus the supply term.
+The ramp is the mirror current's rise across R3, so SLEW_V_PER_US holds at
+code 1000 and scales with the code like the final value. After a long
+power-down VREF starts the ramp from 0 V. After a short one it starts from
+what is left of the old value, at most 41 mV over the corners after a
+20 ns glitch, because the decay goes on through DELAY_NS.
 
 The slow settling of the bias is added to that path from the release
 t_r, the instant where the ramp hands over to TAU_NS:
@@ -26,10 +32,11 @@ t_r, the instant where the ramp hands over to TAU_NS:
 The bias's error reaches VREF through the loop, so the term rises with
 TAU_NS from zero at t_r and then decays with BIAS_TAU_NS. Its tail is
 V_final·BIAS_ERROR·e^(−(t − t_r)/BIAS_TAU_NS), relative to the final value,
-so it scales with the code like the rest of the path. t_r lies
-DELAY_NS + (V_final − SLEW·TAU)/SLEW after EN, which is the same at every
-code. BIAS_ERROR = 0 (the default) leaves the path alone. Table 1 lists the
-parameters of the wake-up.
+so it scales with the code like the rest of the path. t_r is the first
+model step after EN rises at which the ramp hands over to TAU_NS, about
+DELAY_NS + (V_final − SLEW·TAU)/SLEW after EN from a long power-down, the
+same at every code. BIAS_ERROR = 0 (the default) leaves the path alone.
+Table 1 lists the parameters of the wake-up and the power-down.
 
 .. list-table:: Table 1. Wake-up parameters of the model
    :header-rows: 1
@@ -52,6 +59,12 @@ parameters of the wake-up.
    * - BIAS_TAU_NS
      - 5000
      - time constant of the bias's settling
+   * - TRIM_STEP
+     - 0.00773
+     - relative step of the final value per code, the tt figure
+   * - TAU_OFF_NS
+     - 544
+     - decay through R3, the load and the wiring at code 1000, the tt figure
 
 The term stands for the settling of the bias after a power-down. VC (the
 core's cascode gate from the self-biased generator in cascode_bias) starts
@@ -69,7 +82,7 @@ at the fit's start, and stays under 0.05% at tt and ff_hot (Table 3).
 -------
 
 The model bench (benches/model.py) is one command bench. At the corner
-under test it runs three transistor transients of the macro through the
+under test it runs four transistor transients of the macro through the
 sign-off header and netlist, with EN, TRIM and CLK through 1 kΩ, 5 ns edges
 and VREF loaded with 1 pF, and then the model in Icarus. Table 2 lists the
 runs.
@@ -85,13 +98,16 @@ runs.
      - DELAY_NS, SLEW_V_PER_US, BIAS_ERROR and BIAS_TAU_NS
    * - step
      - code 1000, running from its operating point, 10 nA into VG from 2 µs, 16 µs after the step
-     - TAU_NS and VREF_NOMINAL
+     - TAU_NS, VREF_NOMINAL, and TRIM_STEP with wake_0000
+   * - fall
+     - code 1000, running from its operating point, EN falls at 1 µs, 4 µs after the fall
+     - TAU_OFF_NS
    * - wake_1000
-     - code 1000, EN as in wake_0000
-     - t_settle_transistor_us
+     - code 1000, EN as in wake_0000, then EN low for 20 ns, 200 ns and 1 µs, each power-down 48 µs after the rise before it, 48 µs after the last rise
+     - t_settle_transistor_us and the three rewake_*_transistor_us
    * - model
-     - Icarus, code 1000, EN as in wake_0000, the parameters above
-     - t_settle_model_us
+     - Icarus, code 1000, EN as in wake_1000, the parameters above
+     - t_settle_model_us and the three rewake_*_model_us
 
 The start-up ramp is the straight line through the last upward crossings of
 10% and 90% of the run's final value. SLEW_V_PER_US is its slope, scaled
@@ -112,6 +128,15 @@ fitted τ is the effective constant of that second-order tail, not
 1/(2π·UGF). The bias is settled during the step, so the step does not show
 the slow term.
 
+TRIM_STEP comes from the final value of wake_0000 and VREF before the step
+at code 1000, with the supply term taken off both, as
+TRIM_STEP = (1 − V_0000/V_1000)/8. TAU_OFF_NS comes from the fall run. With
+VREF before the fall (the mean over 0.5 µs) as 100%, it is the time from
+the first downward crossing of 80% to that of 20%, divided by ln 4, as
+for an exponential. The bench also prints the time from EN's 50% crossing
+to VREF's 1/e point (fall_to_1e_ns), 17 to 20 ns longer over the corners,
+which holds the delay before VREF starts to fall.
+
 The slow tail of wake_0000 gives the bias's parameters. It is fitted from
 ten TAU_NS after the ramp's 90% crossing, where the loop's own approach has
 died away, to the end of the run. VREF is fitted there as
@@ -127,18 +152,25 @@ entry. BIAS_ERROR is then 0, the bench says so on its error output, and
 bias_tau_ns and bias_fit_r2 are not printed.
 
 The settling time runs from EN's 50% crossing to the instant VREF enters
-its 1% band for good, interpolated at the band edge. The final value is
-the mean over the last 2 µs of the run, 46 to 48 µs after EN. The transistor
+its 1% band for good, interpolated at the band edge. wake_1000 and the
+model's run are cut into one piece for each rise of EN, from the middle of
+the power-down before it to 50 ns before the next fall, and each measured
+low time must lie within 5 ns of its schedule. The final value of a piece
+is its mean over its last 2 µs, about 46 to 48 µs after its rise. The transistor
 and model runs use the same measurement code (benches/model_measure.py).
-The figure of the row is
-settle_error_pct = 100·|t_model − t_transistor| / t_transistor.
+The first wake gives the row model_agreement,
+``settle_error_pct = 100·|t_model − t_transistor| / t_transistor``. The three
+wakes after a power-down give rewake_20ns_error_pct, rewake_200ns_error_pct
+and rewake_1us_error_pct the same way, and the project's row
+model_agreement_rewake takes the worst of them, rewake_error_pct.
 
 3 Figures
 ---------
 
 Table 3 gives the figures of the extracted macro, from the flat extraction
-of the drawn macro. Each column is one corner of the model bench in the
-sign-off run of ``make check`` on a clean clone of commit 2ae0637.
+of the drawn macro. Each column is one corner of the model bench, run by
+``signoff sim signoff/teal_anchor.toml model --corner tt,ss_cold,ff_hot``
+on commit 313cb49.
 
 .. list-table:: Table 3. Model bench figures (extracted macro)
    :header-rows: 1
@@ -163,6 +195,18 @@ sign-off run of ``make check`` on a clean clone of commit 2ae0637.
      - 0.9984
      - 0.9944
      - 0.9997
+   * - trim_step_pct
+     - 0.7734
+     - 0.7731
+     - 0.7735
+   * - tau_off_ns
+     - 544
+     - 571
+     - 506
+   * - fall_to_1e_ns
+     - 561
+     - 591
+     - 526
    * - bias_fit_start_us
      - 15.81
      - 15.50
@@ -195,10 +239,26 @@ sign-off run of ``make check`` on a clean clone of commit 2ae0637.
      - 9.38
      - 10.17
      - 10.49
-   * - settle_error_pct (at most 15%)
+   * - settle_error_pct (model_agreement, at most 15%)
      - 2.08
      - 8.74
      - 0.12
+   * - rewake_20ns_transistor_us / _model_us
+     - 8.48 / 9.26
+     - 9.09 / 10.14
+     - 10.10 / 9.96
+   * - rewake_200ns_transistor_us / _model_us
+     - 9.26 / 9.29
+     - 11.07 / 10.15
+     - 10.38 / 10.12
+   * - rewake_1us_transistor_us / _model_us
+     - 9.32 / 9.36
+     - 11.07 / 10.16
+     - 10.48 / 10.41
+   * - rewake_error_pct (model_agreement_rewake, at most 15%)
+     - 9.16
+     - 11.60
+     - 2.53
 
 At ss_cold the code 0000 wake keeps a small tail, 0.14% of its final value
 at the fit's start, which decays with about 5.1 µs. The model enters the
@@ -206,5 +266,13 @@ band about 1.0 µs before the transistors there. At tt and ff_hot the tail
 stays within 0.05% of the final value from the fit's start, so BIAS_ERROR
 is 0, and the model enters the band 0.2 µs and 0.01 µs early.
 
-One corner of the bench takes about 29 s of CPU time on the extracted
+After a power-down of 200 ns or 1 µs the transistors wake 0.02 to 0.32 µs
+sooner than from a long power-down, and the model 0.01 to 0.37 µs sooner.
+After the 20 ns glitch the transistors wake 0.4 to 2.1 µs sooner, which
+the model, starting its ramp from 2 to 41 mV over the corners, does not
+follow. The node waveforms behind the transistors' quicker wake were not
+examined. It gives the largest differences of the row, the model 9.2%
+late at tt and 11.6% at ss_cold.
+
+One corner of the bench takes about 37 s of CPU time on the extracted
 macro. ``make model`` runs it at tt.

@@ -112,7 +112,9 @@ rows are the worst of 30 mismatch samples at each corner.
 | flow_hold_slack | ≥ 0 ns | 0.204 ns | | | flow |
 | flow_drc, flow_antenna | 0 | 0, 0 | | | flow |
 
-Table 2a gives the rows of the project's own, from the same run.
+Table 2a gives the rows of the project's own, from the same run but for
+model_agreement_rewake, which was added later and whose figures come from
+the model bench on commit 313cb49 (extracted macro).
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -122,6 +124,7 @@ Table 2a gives the rows of the project's own, from the same run.
 | power_on_ready_accuracy | ≤ 1% | 0.0059% | 0.043% | 0.0088% | power_on |
 | ripple_100k | ≤ 1% | 0.40% | 0.58% | 0.32% | ripple |
 | psr_10k_drawn (pending) | ≤ −55 dB | −52.9 dB | −50.3 dB | −54.6 dB | psr, missed at every corner |
+| model_agreement_rewake | ≤ 15% | 9.2% | 11.6% | 2.5% | model, after EN low for 20 ns, 200 ns and 1 µs, commit 313cb49 |
 | idd_off | ≤ 20 nA | 1.5 nA | 1.0 nA | 6.0 nA | wake |
 | macro_vref (drawn configuration) | 564 to 636 mV | 603.0 mV | 602.3 mV | 601.3 mV | macro_vref |
 
