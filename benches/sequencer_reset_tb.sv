@@ -24,6 +24,7 @@ module sequencer_reset_tb #(
   localparam real RAMP_START_NS = 2200.0;
   localparam real RELEASE_NS    = 6200.0;
   localparam real END_NS        = 60000.0;
+  localparam real HELD_FIRST_NS = 1.0;
 
   //----------------------------------------------------------------------------
   // Shared inputs
@@ -104,6 +105,64 @@ module sequencer_reset_tb #(
   end
 
   //----------------------------------------------------------------------------
+  // Clear held low from time zero
+  //----------------------------------------------------------------------------
+
+  // RST_N and EN are low from their declarations, so the clear never has an
+  // edge, and the clock runs from the start. The model and the RTL alone
+  // must give a known, low READY from the first sample.
+  logic held_vdd   = 1'b1;
+  logic held_en    = 1'b0;
+  logic held_rst_n = 1'b0;
+  real  held_vref;
+  logic held_model_ready;
+  logic held_rtl_ready;
+
+  teal_anchor_model #(
+    .DELAY_NS     (DELAY_NS),
+    .SLEW_V_PER_US(SLEW_V_PER_US),
+    .TAU_NS       (TAU_NS),
+    .BIAS_ERROR   (BIAS_ERROR),
+    .BIAS_TAU_NS  (BIAS_TAU_NS)
+  ) held_model (
+    .vdd  (held_vdd),
+    .en   (held_en),
+    .trim (trim),
+    .clk  (clk),
+    .rst_n(held_rst_n),
+    .vref (held_vref),
+    .ready(held_model_ready)
+  );
+
+  wake_sequencer held_rtl (
+    .clk  (clk),
+    .rst_n(held_rst_n),
+    .en   (held_en),
+    .ready(held_rtl_ready)
+  );
+
+  string held_name    [2] = '{"model", "RTL alone"};
+  int    held_unknown [2] = '{0, 0};
+  int    held_high    [2] = '{0, 0};
+  int    held_samples     = 0;
+
+  initial begin
+    #(HELD_FIRST_NS);
+    while ($realtime < END_NS) begin
+      held_samples++;
+      foreach (held_unknown[unit]) begin
+        logic value;
+        value = unit ? held_rtl_ready : held_model_ready;
+        if ($isunknown(value))
+          held_unknown[unit]++;
+        else if (value === 1'b1)
+          held_high[unit]++;
+      end
+      #(SAMPLE_NS);
+    end
+  end
+
+  //----------------------------------------------------------------------------
   // Counts
   //----------------------------------------------------------------------------
 
@@ -126,6 +185,17 @@ module sequencer_reset_tb #(
       if (high[run] > 0) begin
         failures++;
         $display("failure in run %0d: READY is high in %0d samples with RST_N low", run, high[run]);
+      end
+    end
+
+    foreach (held_unknown[unit]) begin
+      $display("clear held from time zero, %s: %0d of %0d samples unknown, %0d high",
+               held_name[unit], held_unknown[unit], held_samples, held_high[unit]);
+      unknown_total += held_unknown[unit];
+      if (held_high[unit] > 0) begin
+        failures++;
+        $display("failure with the clear held from time zero, %s: READY is high in %0d samples",
+                 held_name[unit], held_high[unit]);
       end
     end
 
