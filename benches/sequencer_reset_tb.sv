@@ -89,7 +89,7 @@ module sequencer_reset_tb #(
       if (run < SEEDS) begin
         model.sequencer.en_sync = $random(seed);
         model.sequencer.count   = $random(seed);
-        model.sequencer.ready   = $random(seed);
+        model.sequencer.settled = $random(seed);
       end
 
       #(SAMPLE_NS / 2.0);

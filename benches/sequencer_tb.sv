@@ -244,7 +244,7 @@ module sequencer_tb #(
     // because a simulated clear acts on its edge and would keep a later one.
     model.sequencer.en_sync = $random(seed);
     model.sequencer.count   = $random(seed);
-    model.sequencer.ready   = $random(seed);
+    model.sequencer.settled = $random(seed);
     vdd   <= 1'b0;
     en    <= 1'b1;
     rst_n <= 1'b0;

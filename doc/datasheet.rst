@@ -342,6 +342,13 @@ Table 4 gives the timing of the logic pins.
      - only while EN is low
      - a change while running is not characterised
 
+READY is the sequencer's settle flop gated with RST_N and EN, so in
+simulation it is low and known while either is low, also before any CLK
+edge. The flops themselves clear on an edge of RST_N or EN in simulation,
+or on a rising CLK edge while either is low, so a chip simulation that
+declares RST_N low must let one CLK edge pass before releasing it, or
+READY stays unknown after the release.
+
 TRIM must change only while EN is low. A change while the macro runs moves
 VREF by the new code's step and, by the plan's estimate, takes a few
 microseconds to settle while READY stays high. No bench of this release

@@ -408,3 +408,9 @@ the second release and are entered with it.
      - VREF decays until DELAY_NS after EN, and TRIM_STEP and TAU_OFF_NS
        are fitted.
      - model_agreement_rewake.
+   * - DR34
+     - With RST_N and EN declared low, the clear had no edge and READY
+       stayed unknown until the first CLK edge.
+     - minor
+     - READY is the settle flop gated with the clear.
+     - sequencer_reset, its held-clear case.

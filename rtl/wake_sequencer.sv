@@ -49,17 +49,27 @@ module wake_sequencer #(
   //----------------------------------------------------------------------------
 
   logic [COUNT_WIDTH-1:0] count;
+  logic                   settled;
 
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
-      count <= '0;
-      ready <= 1'b0;
-    end else if (en_sync[1] && !ready) begin
+      count   <= '0;
+      settled <= 1'b0;
+    end else if (en_sync[1] && !settled) begin
       if (count == COUNT_WIDTH'(SETTLE_CYCLES))
-        ready <= 1'b1;
+        settled <= 1'b1;
       else
         count <= count + 1'b1;
     end
   end
+
+  //----------------------------------------------------------------------------
+  // READY
+  //----------------------------------------------------------------------------
+
+  // A clear held low from time zero has no edge, so the flops stay unknown
+  // in simulation until the first clock edge. Gating READY with the clear
+  // keeps it low and known while RST_N or EN is low.
+  assign ready = settled & clear_n;
 
 endmodule
