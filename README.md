@@ -108,8 +108,8 @@ rows are the worst of 30 mismatch samples at each corner.
 | model_agreement | ≤ 15% | 2.1% | 8.7% | 0.1% | model |
 | sequencer_bench | 0 failures | 0 | | | sequencer (Icarus, model parameters of all three corners) |
 | sequencer_reset | 0 unknown | 0 | | | sequencer (Icarus) |
-| flow_setup_slack | ≥ 0 ns | 797.6 ns | | | flow (slow and fast Liberty corners, 5% derate) |
-| flow_hold_slack | ≥ 0 ns | 0.204 ns | | | flow |
+| flow_setup_slack | ≥ 0 ns | 597.7 ns | | | flow (slow and fast Liberty corners, 5% derate), `make flow` on commit d86ba81 |
+| flow_hold_slack | ≥ 0 ns | 0.2025 ns | | | flow, `make flow` on commit d86ba81 |
 | flow_drc, flow_antenna | 0 | 0, 0 | | | flow |
 
 Table 2a gives the rows of the project's own, from the same run but for
