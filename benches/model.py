@@ -131,6 +131,21 @@ def low_label(low):
     return f"{1e9 * low:g}ns"
 
 
+def transient(columns, step, stop, max_step, table):
+    saved = " ".join(columns)
+    return f""".control
+set num_threads=1
+save {saved}
+tran {step} {stop:g} 0 {max_step}
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata {table} {saved}
+.endc
+.end
+"""
+
+
 def startup_deck(header, netlist, code, table, low_times=()):
     stop = enable_schedule(low_times)[1]
     title = f"model bench: wake-up from power-down at code {code:04b}"
@@ -150,17 +165,7 @@ ren      en_drive   en    1k
 xdut     vdd 0 en t0 t1 t2 t3 vref {TOP}
 cload    vref 0 1p
 
-.control
-set num_threads=1
-save v(en) v(vref)
-tran 10n {stop:g} 0 50n
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata {table} v(en) v(vref)
-.endc
-.end
-"""
+{transient(("v(en)", "v(vref)"), "10n", stop, "50n", table)}"""
 
 
 def step_deck(header, netlist, table):
@@ -189,17 +194,7 @@ istep    0          vg    pwl(0 0 {STEP_AT:g} 0 {STEP_AT + 10e-9:g} {STEP_CURREN
 * The tail is fitted down to a thirtieth of a deviation of a few mV
 .options reltol=1e-5 abstol=1e-13 vntol=1e-8
 
-.control
-set num_threads=1
-save v(vref)
-tran 5n {stop:g} 0 20n
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata {table} v(vref)
-.endc
-.end
-"""
+{transient(("v(vref)",), "5n", stop, "20n", table)}"""
 
 
 def fall_deck(header, netlist, table):
@@ -220,17 +215,7 @@ cload    vref 0 1p
 
 .nodeset v(vg)={{vdd-0.7}} v(vref)=0.6
 
-.control
-set num_threads=1
-save v(en) v(vref)
-tran 2n {stop:g} 0 10n
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
-wrdata {table} v(en) v(vref)
-.endc
-.end
-"""
+{transient(("v(en)", "v(vref)"), "2n", stop, "10n", table)}"""
 
 
 def run_ngspice(folder, name, text):
