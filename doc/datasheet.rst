@@ -330,8 +330,10 @@ Table 4 gives the timing of the logic pins.
      - any width, 20 ns tested
      - READY falls and counts again
    * - EN low to VREF falling
-     - time constant about 0.42 µs
-     - R3 times the 1 pF load, by design
+     - time constant 0.54 µs at tt, 0.51 to 0.57 µs over the corners
+     - through R3 and the 1 pF load, with R3's own and the wiring's
+       capacitance (TAU_OFF_NS of the model bench on commit 313cb49,
+       extracted macro)
    * - RST_N low to READY low
      - asynchronous
      - RST_N holds the sequencer clear

@@ -414,3 +414,9 @@ the second release and are entered with it.
      - minor
      - READY is the settle flop gated with the clear.
      - sequencer_reset, its held-clear case.
+   * - DR35
+     - The datasheet gave 0.42 µs, R3 times 1 pF, for VREF's fall. The
+       pending power-on ramp row hid an 846 mV peak in slow ramps.
+     - minor
+     - Table 4 gives the measured figure, and the row says so.
+     - Model bench's fall run, power_on bench at 1 ms.
