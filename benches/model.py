@@ -63,10 +63,6 @@ BIAS_FIT_AFTER_TAUS = 10
 PSR_DC_DB = -60.0
 SAMPLE_NS = 1.0
 
-FIGURES = ("settle_error_pct", "delay_ns", "slew_v_per_us", "tau_ns",
-           "bias_error_pct", "t_settle_transistor_us", "t_settle_model_us",
-           "trim_step_pct", "tau_off_ns", "rewake_error_pct")
-
 
 class BenchError(RuntimeError):
     pass

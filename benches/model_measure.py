@@ -5,7 +5,7 @@
 
 import math
 
-from waveform import MeasureError, crossings, mean, read_table
+from waveform import MeasureError, crossings, first_crossing, mean, read_table
 
 # Ramp levels, in fractions of the final value
 RAMP_LOW = 0.1
@@ -197,11 +197,10 @@ def fall_time_constant(time, enable, values, level, window):
 
     instants = {}
     for name, fraction in (("high", FALL_HIGH), ("low", FALL_LOW), ("e", 1 / math.e)):
-        found = [instant for instant in crossings(time, values, fraction * start, rising=False)
-                 if instant > edge]
-        if not found:
+        instant = first_crossing(time, values, fraction * start, False, edge)
+        if instant is None:
             raise MeasureError(f"VREF never falls through {fraction:.3g} of {start:.6g} V after EN falls")
-        instants[name] = found[0]
+        instants[name] = instant
     tau = (instants["low"] - instants["high"]) / math.log(FALL_HIGH / FALL_LOW)
     return tau, instants["e"] - edge
 

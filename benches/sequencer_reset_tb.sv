@@ -110,7 +110,8 @@ module sequencer_reset_tb #(
 
   // RST_N and EN are low from their declarations, so the clear never has an
   // edge, and the clock runs from the start. The model and the RTL alone
-  // must give a known, low READY from the first sample.
+  // must give a known, low READY from the first sample. The corner's
+  // parameters move only VREF, so the model keeps its defaults.
   logic held_vdd   = 1'b1;
   logic held_en    = 1'b0;
   logic held_rst_n = 1'b0;
@@ -118,13 +119,7 @@ module sequencer_reset_tb #(
   logic held_model_ready;
   logic held_rtl_ready;
 
-  teal_anchor_model #(
-    .DELAY_NS     (DELAY_NS),
-    .SLEW_V_PER_US(SLEW_V_PER_US),
-    .TAU_NS       (TAU_NS),
-    .BIAS_ERROR   (BIAS_ERROR),
-    .BIAS_TAU_NS  (BIAS_TAU_NS)
-  ) held_model (
+  teal_anchor_model held_model (
     .vdd  (held_vdd),
     .en   (held_en),
     .trim (trim),
