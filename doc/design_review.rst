@@ -402,8 +402,8 @@ the second release and are entered with it.
      - DRC, LVS and the LEF check of all six cells in the analog
        configuration's sign-off run.
    * - DR33
-     - The model woke 38 to 71% early after EN low for 20 or 200 ns,
-       holding VREF through the start-up delay.
+     - After EN low for 20 or 200 ns the model woke 38 to 71% early
+       (model bench on 5f9fd17, extracted).
      - serious
      - VREF decays until DELAY_NS after EN, and TRIM_STEP and TAU_OFF_NS
        are fitted.
@@ -415,8 +415,8 @@ the second release and are entered with it.
      - READY is the settle flop gated with the clear.
      - sequencer_reset, its held-clear case.
    * - DR35
-     - The datasheet gave 0.42 µs, R3 times 1 pF, for VREF's fall. The
-       pending power-on ramp row hid an 846 mV peak in slow ramps.
+     - Table 4 gave VREF's fall as 0.42 µs. The pending ramp row hid an
+       846 mV peak (power_on bench, 1 ms ramp, tt, extracted).
      - minor
-     - Table 4 gives the measured figure, and the row says so.
-     - Model bench's fall run, power_on bench at 1 ms.
+     - Measured figure given, row says so.
+     - Model bench's fall run, power_on bench.

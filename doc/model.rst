@@ -21,8 +21,9 @@ final value is VREF_NOMINAL·(1 + TRIM_STEP·(code − 8)) plus the supply term.
 The ramp is the mirror current's rise across R3, so SLEW_V_PER_US holds at
 code 1000 and scales with the code like the final value. After a long
 power-down VREF starts the ramp from 0 V. After a short one it starts from
-what is left of the old value, at most 41 mV over the corners after a
-20 ns glitch, because the decay goes on through DELAY_NS.
+what is left of the old value, because the decay goes on through
+DELAY_NS. After a 20 ns glitch that is 2 to 41 mV over the corners, by the
+model's equations with the parameters of Table 3.
 
 The slow settling of the bias is added to that path from the release
 t_r, the instant where the ramp hands over to TAU_NS:
@@ -134,8 +135,8 @@ TRIM_STEP = (1 − V_0000/V_1000)/8. TAU_OFF_NS comes from the fall run. With
 VREF before the fall (the mean over 0.5 µs) as 100%, it is the time from
 the first downward crossing of 80% to that of 20%, divided by ln 4, as
 for an exponential. The bench also prints the time from EN's 50% crossing
-to VREF's 1/e point (fall_to_1e_ns), 17 to 20 ns longer over the corners,
-which holds the delay before VREF starts to fall.
+to VREF's 1/e point (fall_to_1e_ns), 17 to 20 ns longer over the corners
+in Table 3, which holds the delay before VREF starts to fall.
 
 The slow tail of wake_0000 gives the bias's parameters. It is fitted from
 ten TAU_NS after the ramp's 90% crossing, where the loop's own approach has
@@ -269,10 +270,10 @@ is 0, and the model enters the band 0.2 µs and 0.01 µs early.
 After a power-down of 200 ns or 1 µs the transistors wake 0.02 to 0.32 µs
 sooner than from a long power-down, and the model 0.01 to 0.37 µs sooner.
 After the 20 ns glitch the transistors wake 0.4 to 2.1 µs sooner, which
-the model, starting its ramp from 2 to 41 mV over the corners, does not
-follow. The node waveforms behind the transistors' quicker wake were not
+the model, starting its ramp from a few mV (Section 1), does not follow. The node waveforms behind the transistors' quicker wake were not
 examined. It gives the largest differences of the row, the model 9.2%
 late at tt and 11.6% at ss_cold.
 
 One corner of the bench takes about 37 s of CPU time on the extracted
-macro. ``make model`` runs it at tt.
+macro (37.5 s of user time for tt in the run of Table 3). ``make model``
+runs it at tt.

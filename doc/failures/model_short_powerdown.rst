@@ -40,7 +40,8 @@ gave these times from EN into the 1% band.
 Two parameters were not from the transistors either. TRIM_STEP was a fixed
 0.63% a code, where the extracted macro steps 0.773%, and TAU_OFF_NS was
 420 ns, R3 times 1 pF, where R3's own and the wiring's capacitance give
-the extracted macro 506 to 571 ns over the corners.
+the extracted macro 506 to 571 ns over the corners (both from the model
+bench on commit 313cb49).
 
 Fix. VREF decays with TAU_OFF_NS until DELAY_NS after EN rises and then
 ramps from where it is, and the bias term starts at the step where the
@@ -48,5 +49,6 @@ ramp hands over to TAU_NS. The model bench takes TRIM_STEP from its code
 0000 and code 1000 runs and TAU_OFF_NS from a fall of EN at code 1000, and
 its compared run goes on with the three power-downs. The project's row
 model_agreement_rewake takes the worst of them at most 15%. On commit
-313cb49 it gave 9.2%, 11.6% and 2.5% at tt, ss_cold and ff_hot, with
+313cb49 it gave 9.2%, 11.6% and 2.5% at tt, ss_cold and ff_hot (extracted
+macro), with
 model_agreement unchanged at 2.1%, 8.7% and 0.1% (model record, Table 3).
